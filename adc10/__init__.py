@@ -1,0 +1,1 @@
+"""Measurement code and behavioural model of the adc10 converter."""
