@@ -1,0 +1,172 @@
+"""Whole-converter benches: DC inputs through the transistor macro, codes read from its outputs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from adc10 import codes, oplog
+
+PERIOD = 250e-9
+FRAME = 16 * PERIOD
+RELEASE = 180e-9               # reset released in the low half before the first edge
+FIRST_EDGE = 250e-9
+SETTLE_FRAMES = 2              # valid stays low for these frames after reset
+TT_INPUTS = (-0.6, 0.05, 0.65)
+
+
+def frame_start(frame):
+    """Time of the edge that starts cycle 1 of a frame (1, 2, ...)."""
+    return FIRST_EDGE + (frame - 1) * FRAME
+
+
+def trim_code(root):
+    text = (root / "trim" / "production_code").read_text().split()
+    if len(text) != 1 or not text[0].isdigit() or not 0 <= int(text[0]) < 32:
+        raise SystemExit("convert: trim/production_code must hold one code from 0 to 31")
+    return int(text[0])
+
+
+def input_source(inputs):
+    """Differential input as a PWL: each input is sampled in its own valid frame and changes after sampling."""
+    first_valid = SETTLE_FRAMES + 1
+    points = [(0, inputs[0])]
+    for index, value in enumerate(inputs[1:], start=1):
+        change = frame_start(first_valid + index - 1) + PERIOD
+        points += [(change, inputs[index - 1]), (change + 2e-9, value)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def deck(root, header, netlist, inputs, logic, trim, high):
+    frames = SETTLE_FRAMES + len(inputs)
+    stop = frame_start(frames) + 11 * PERIOD + 200e-9
+    first_valid = frame_start(SETTLE_FRAMES + 1) + 11 * PERIOD
+    lines = [
+        f"* whole converter, {logic} logic, inputs {' '.join(map(str, inputs))}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/spice/adc10.spice"',
+    ]
+    if logic == "cosim":
+        lines.append(f'.include "{root}/spice/adc10_logic_cosim.spice"')
+    lines += [
+        "",
+        "* SUPPLIES",
+        "vdda vdda 0 {vdd}",
+        "vssa vssa 0 0",
+        "vddd vddd 0 {vdd}",
+        "vssd vssd 0 0",
+        "",
+        "* INPUT, 1 kOhm a side",
+        f"vdiff diff 0 pwl({input_source(inputs)})",
+        "bsp sp 0 v='0.9 + v(diff)/2'",
+        "bsn sn 0 v='0.9 - v(diff)/2'",
+        "rsp sp vinp 1k",
+        "rsn sn vinn 1k",
+        "",
+        "* REFERENCES, 200 Ohm each",
+        "vrp rp 0 1.3",
+        "rrp rp vrefp 200",
+        "vrn rn 0 0.5",
+        "rrn rn vrefn 200",
+        "vcmsrc cm 0 0.9",
+        "rcm cm vcm 200",
+        "",
+        "* CLOCK AND RESET, 50 Ohm and 2 ns edges",
+        f"vclk ck 0 pulse(0 {{vdd}} 0 2n 2n {PERIOD / 2 - 2e-9:.6g} {PERIOD:.6g})",
+        "rclk ck clk 50",
+        f"vrst rs 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 2e-9:.6g} {{vdd}})",
+        "rrst rs rst_n 50",
+        "",
+        "* TRIM, static",
+    ]
+    for bit in range(5):
+        level = "{vdd}" if trim >> bit & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit} 0 {level}")
+    dout = " ".join(f"dout{bit}" for bit in range(10))
+    lines += [
+        "",
+        "xanalog vdda vssa vddd vssd vinp vinn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 trim4 trk first en1 en2 dp dn adc10_analog",
+        f"xlogic vddd vssd clk rst_n dp dn trk first en1 en2 valid {dout} "
+        + ("adc10_logic_cosim" if logic == "cosim" else "adc10_logic"),
+        "",
+        f".tran 0.2n {stop:.6g}",
+        ".save v(valid) " + " ".join(f"v(dout{bit})" for bit in range(10))
+        + " v(vrefp) v(vrefn) v(vcm) i(vdda) i(vddd) i(vrp) i(vrn) i(vcmsrc)",
+        ".control",
+        "run",
+        f"let half = {high / 2}",
+    ]
+    for number in range(1, len(inputs) + 1):
+        lines += [
+            f"meas tran tvalid{number} when v(valid)=$&half rise={number}",
+            f"let tread = tvalid{number} + 100n",
+        ]
+        lines += [f"meas tran frame{number}_bit{bit} find v(dout{bit}) at=$&tread" for bit in range(10)]
+    window = (first_valid - FRAME, first_valid) if len(inputs) == 1 else (first_valid, first_valid + FRAME)
+    lines += [
+        f"let power = -{high}*i(vdda) - {high}*i(vddd) - v(vrefp)*i(vrp) - v(vrefn)*i(vrn) - v(vcm)*i(vcmsrc)",
+        f"meas tran power_w avg power from={window[0]:.6g} to={window[1]:.6g}",
+        f"meas tran ivrefp avg i(vrp) from={window[0]:.6g} to={window[1]:.6g}",
+        f"meas tran ivrefn avg i(vrn) from={window[0]:.6g} to={window[1]:.6g}",
+        f"meas tran ivcm avg i(vcmsrc) from={window[0]:.6g} to={window[1]:.6g}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def value(text, name):
+    found = re.findall(rf"(?im)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise SystemExit(f"convert: ngspice printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SystemExit(f"convert: {name} = {found[-1]} is not a number")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("dc", "tt"):
+        raise SystemExit("usage: python3 -m adc10.convert dc|tt")
+    mode = argv[1]
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    high = float(os.environ["SIGNOFF_VDD"])
+    if mode == "dc":
+        if "SIGNOFF_VIN" not in os.environ:
+            raise SystemExit("convert: adc_dc needs the input SIGNOFF_VIN")
+        inputs = (float(os.environ["SIGNOFF_VIN"]),)
+    else:
+        inputs = TT_INPUTS
+    trim = trim_code(root)
+    text = deck(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], inputs,
+                "cosim" if mode == "dc" else "transistors", trim, high)
+    path = folder / "convert.sp"
+    path.write_text(text)
+    log = folder / "run.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode:
+        raise SystemExit(f"convert: ngspice exited with {done.returncode}; see {log}")
+    oplog.check(log)
+
+    print(f"trim_code = {trim}")
+    for number, vin in enumerate(inputs, start=1):
+        levels = [value(text, f"frame{number}_bit{bit}") for bit in range(10)]
+        try:
+            measured = codes.from_bits(levels, high)
+        except ValueError as error:
+            raise SystemExit(f"convert: frame {number}: {error}")
+        print(f"vin_v = {vin}")
+        print(f"code = {measured}")
+        print(f"error_lsb = {abs(codes.error_lsb(measured, vin)):.3f}")
+    print(f"power_mw = {value(text, 'power_w') * 1e3:.4f}")
+    for pin in ("ivrefp", "ivrefn", "ivcm"):
+        print(f"{pin}_ua = {-value(text, pin) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,63 @@
+"""Settling time of the residue after a step, from a waveform written by the mdac_settle bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND = 0.78e-3        # half an LSB, V
+MIN_STEP = 0.5        # a smaller step means the bench did not apply one
+FINAL_WINDOW = 10e-9
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"settle: no waveform at {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"settle: {path} is not a table of numbers: {error}")
+    if data.shape[0] < 10 or data.shape[1] < 4:
+        raise SystemExit(f"settle: {path} needs columns time, residue, time, phase and at least 10 rows")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def settling(time, residue, phase, high):
+    """(start, settle time) of the amplification window that the phase line marks."""
+    on = phase > high / 2
+    rises = np.flatnonzero(~on[:-1] & on[1:])
+    if not len(rises):
+        raise ValueError("the phase line never rises")
+    start_index = rises[-1] + 1
+    falls = np.flatnonzero(on[start_index:-1] & ~on[start_index + 1:])
+    if not len(falls):
+        raise ValueError("the phase line never falls after its last rise")
+    end_index = start_index + falls[0]
+    start, end = time[start_index], time[end_index]
+    window = (time >= end - FINAL_WINDOW) & (time <= end)
+    final = residue[window].mean()
+    inside = (time >= start) & (time <= end)
+    span = time[inside]
+    wave = residue[inside]
+    if abs(final - wave[0]) < MIN_STEP:
+        raise ValueError(f"the residue moved only {abs(final - wave[0]):.3f} V, so no step was applied")
+    outside = np.flatnonzero(np.abs(wave - final) > BAND)
+    last = span[outside[-1] + 1] if outside[-1] + 1 < len(span) else span[-1]
+    return start, last - start
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    time, residue, phase = read(folder / "settle.txt")
+    try:
+        start, settle = settling(time, residue, phase, high)
+    except ValueError as error:
+        raise SystemExit(f"settle: {error}")
+    print(f"settle_ns = {settle * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    main()
