@@ -4,16 +4,20 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias ota cmfb mdac_array comp subadc_front clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN := ota cmfb
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.2
 
-.PHONY: all build netlists convert check test signoff-run logic-check clean amp-offset cmc-start
+.PHONY: all build netlists layouts layout-png convert check test signoff-run logic-check clean amp-offset cmc-start crossings
 
 all: build convert
 
-build: netlists logic
+build: netlists logic layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # xschem needs a writable ~/.xschem, and memory undo when several runs start together
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
@@ -22,6 +26,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 include logic.mk
+include $(DRAWN:%=layout/%.mk)
+
+# picture of the drawn leaves for the docs, from the built GDS
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUTS) scripts/layout_png.py
+	$${PYTHON_EXE:?needs the Python that has the klayout module} scripts/layout_png.py $(LAYOUTS) --out $@
 
 # one conversion at typical, logic under d_cosim; prints the code
 convert: build
@@ -40,7 +51,7 @@ check: test signoff-run
 clean:
 	rm -rf build
 
-# both views of the logic on one digit stream, outside CI (about 8 CPU-minutes a corner)
+# both views of the logic on one digit stream, outside CI (about 20 CPU-minutes a corner)
 CORNER ?= tt
 logic-check: build
 	@mkdir -p build/scratch
@@ -109,3 +120,61 @@ cmc-start: build
 	    echo "$$row"; \
 	  done; } > build/cmc_start.md
 	mv build/cmc_start.md doc/cmc_start.md
+
+# CROSSINGS
+# Each block's shortest bench once at three corners that the lock does not hold, outside CI. The
+# sub-make keeps two runs going whatever -j the caller gave. The record is written even when runs
+# fail, and the target then fails.
+CROSSING_BENCHES := bias_startup clkgen_phases ota_dc ota_stb mdac_settle comp_offset
+CROSSING_CORNERS := ss_rc_low ff_rc_high ss_hot
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).status))
+
+define CROSSINGS_TOML
+include = "signoff/adc10.toml"
+
+# slow devices cold, resistors and capacitors low
+[[corner]]
+name = "ss_rc_low"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+# fast devices hot at the low supply, resistors and capacitors high
+[[corner]]
+name = "ff_rc_high"
+process = "ff"
+vdd = 1.62
+temp = 105
+res = "high"
+cap = "high"
+
+# slow devices hot, nominal resistors and capacitors
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 105
+endef
+export CROSSINGS_TOML
+
+crossings: build
+	@mkdir -p build/scratch build/crossings
+	@printf '%s\n' "$$CROSSINGS_TOML" > build/scratch/crossings.toml
+	signoff validate build/scratch/crossings.toml
+	rm -f build/crossings/*.status
+	$(MAKE) --no-print-directory -j2 $(CROSSING_RUNS)
+	$(PYTHON) scripts/crossings.py --config build/scratch/crossings.toml --runs build/crossings \
+	  --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" --out doc/crossings.md
+
+# The run's status is kept for the record, so this recipe itself never fails.
+build/crossings/%.status:
+	@set -- $(subst ., ,$*); \
+	command="signoff sim build/scratch/crossings.toml $$1 --corner $$2"; \
+	test $$1 != comp_offset || command="$$command --samples 0"; \
+	command="$$command --out build/crossings/$$1/$$2"; \
+	echo "$$command"; \
+	echo "$$command" > build/crossings/$*.command; \
+	$$command > build/crossings/$*.log 2>&1; \
+	echo $$? > $@

@@ -120,6 +120,9 @@ def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_sta
         f"xlogic vddd vssd clk rst_n dp dn trk first en1 en2 valid {dout} "
         + ("adc10_logic_cosim" if logic == "cosim" else "adc10_logic"),
         "",
+        "* With the default trtol of 7 the kit-cell flip-flops flipped during clock edges taken in",
+        "* 0.3 ns steps and the counter skipped. ngspice sets 1 by itself when d_cosim is present.",
+        ".option trtol=1",
         f".tran 0.5n {stop:.6g} 0 1n",
     ]
     if cmc_start is not None:

@@ -62,10 +62,9 @@ crdout7 rdout7 0 10f
 crdout8 rdout8 0 10f
 crdout9 rdout9 0 10f
 
-* KLU because the gate view has about 1500 transistors and no noise analysis. Steps are held
-* to 2 ns because with 25 ns steps the counter of the gate view lost count at tt.
-.option klu
-.tran 0.1n 23.3u 0 2n
+* Steps are held to 0.5 ns. With 2 ns steps and KLU the gate view's counter double-counted at ff,
+* and with 25 ns steps it lost count at tt.
+.tran 0.1n 23.3u 0 0.5n
 .save v(vddd) i(vddd) v(clk) v(trk) v(first) v(en1) v(en2) v(valid) v(rtrk) v(rfirst) v(ren1) v(ren2) v(rvalid)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + v(rdout0) v(rdout1) v(rdout2) v(rdout3) v(rdout4) v(rdout5) v(rdout6) v(rdout7) v(rdout8) v(rdout9)

@@ -39,16 +39,22 @@ BENCH --corner C`, the bench and corners named in the row. The worst corner is g
 | bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0 | 0.135 | 0 | 0.075 | bias_startup |
 | comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 16.25 (worst sample) | | | | comp_offset |
 | dc_error, eight inputs, trim code 16 | ≤ 2 LSB | 0.76 | 0.76 | 1.56 | 0.68 | adc_dc |
-| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 481 (missed, pending) | | | | adc_tt |
-| power, all pins, logic as transistors | ≤ 1.5 mW | 0.979 | | | | adc_tt |
+| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 1 | | | | adc_tt |
+| power, all pins, logic as transistors | ≤ 1.5 mW | 0.977 | | | | adc_tt |
 | phase_gap (project row), least non-overlap | ≥ 2 ns | 2.56 | 3.69 | 2.06 | 2.33 | clkgen_phases |
+| trim_monotonic (project row), least trim step | ≥ 0 % | 0.0470 | 0.0533 | 0.0415 | 0.0413 | trim_steps |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | | logic_sim |
 
 The amplifier, settling and bias rows come from the whole run `signoff run signoff/adc10.toml` of this
 revision; comp_offset's nominal corners (2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62) and
 the phase gaps come from `signoff sim` of the same benches. Still open: model_agreement and dnl_trimmed
 (no model yet), the logic's flow rows, and every figure on the extracted layout (see signoff/pending).
-main_typical and power come from adc_tt in a clean-clone `.ci/run` whose circuits and logic are those of this revision; main_typical is missed, with codes of 32, 63 and 799 against 128.0, 544.0 and 928.0, and stands on signoff/pending. Over the dc_error inputs the vrefp and vrefn pins draw at most 0.37 uA DC and vcm at most 0.04 uA.
+trim_monotonic comes from `signoff sim signoff/adc10.toml trim_steps --corner C`. Between neighbouring codes
+C1 moves by 0.047% to 0.061% at tt (0.048% in the bridged bits, 0.061% where the bridge hands over to the
+direct bits), over -0.795% to +0.734% of C2, and C1 is within 0.001% of C2 at code 16. The step is 0.054%
+at ss and 0.042% at ff, and the largest offset from C2 at code 16 over the four corners is 0.007% (ff_1v62).
+The crossing corners are recorded in doc/crossings.md (`make crossings`).
+main_typical and power come from `signoff sim signoff/adc10.toml adc_tt --corner tt` of this revision's logic and circuits, with the amplifier and CMFB schematic: codes 128, 544 and 927 for -0.6, 0.05 and 0.65 V (ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the vrefp and vrefn pins draw at most 0.37 uA DC and vcm at most 0.04 uA.
 
 ## Commands
 
@@ -58,7 +64,8 @@ make check    # the test command: unit tests, then signoff run on every configur
 ```
 
 `make check` is what CI runs (`.ci/run`). Other targets: `make test` (unit tests alone),
-`make -f logic.mk logic-sim` (the logic's Icarus bench).
+`make -f logic.mk logic-sim` (the logic's Icarus bench), `make crossings` (block benches at the
+crossing corners, outside CI, written to doc/crossings.md).
 
 ## What it needs
 
@@ -77,9 +84,9 @@ make check    # the test command: unit tests, then signoff run on every configur
 | rtl/ | adc10_ctrl, adc10_correct, adc10_logic |
 | benches/ | ngspice testbenches |
 | adc10/ | measurement code (settling, gain, phase margin, code error) and the conversion bench |
-| scripts/ | Yosys script and the translator of the gate-level logic into kit-cell SPICE |
+| scripts/ | Yosys script, the translator of the gate-level logic into kit-cell SPICE, the writer of the crossing record |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, review records, crossing record |
 | tests/ | unit tests, their cases, and planted faults |
 
 ## Bench run times
@@ -94,11 +101,13 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | ota_stb | 4 s | 1 min |
 | mdac_settle | 3.2 min | 1 min (missed: 2 us of clocked tracking first, for the CMFB) |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
+| trim_steps | 40 s (32 codes) | 1 min |
 | adc_dc | 3.8 min an input | 2 min an input (missed) |
-| adc_tt | three runs of one input each, in parallel, about 28 min each in the CI run | 12 min (missed) |
+| adc_tt | three runs of one input each, in parallel, about 33 min each | 12 min (missed) |
 | logic_sim | 1 s | 1 min |
 
 Outside CI: `make logic-check` takes about 8 CPU-minutes a corner (both logic views agree at tt, ss,
-ff and ff_1v62), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes. The converter
+ff and ff_1v62), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes, `make crossings`
+8 CPU-minutes (18 runs, two at a time). The converter
 runs are slow because every clock edge moves the clock generator, the comparators and the logic,
 and the two frames that the logic waits after reset come before the measured one.

@@ -39,7 +39,14 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 
 ## Logic
 
-- **Transistor view of the logic double-counted at ff (open).** With the 2 ns clock edges at ff, 105 C and 1.98 V, the counter's first bit toggled at 250, 500 and 626 ns (make logic-check at ff). The clock port drives 31 flip-flops directly, and the slow edge lets the toggle path race through. A clock buffer put in by synthesis (clkbufmap) mended ff, but at tt the flip-flops on the falling edge then took their clock late, and first fell at the falling edge of cycle 1 in place of the rising edge of cycle 2, so no valid came in adc_tt. The buffer is out again; the view is right at tt, ss and ff_1v62, and ff stays on the pending list.
+- **Transistor view of the logic double-counted at ff.** With the 2 ns clock edges at ff, 105 C and 1.98 V, the counter's first bit toggled at 250, 500 and 626 ns (make logic-check at ff, KLU and 2 ns steps). A clock buffer put in by synthesis (clkbufmap) hid it at ff, but at tt the flip-flops on the falling edge then took their clock late, so the buffer went out again. The cause was the simulator and not the cells: with 0.5 ns steps and the default solver the same bench reads codes 0, 1023, 511 and 592 in both views at ff, with valid within 1 ns of the RTL's (make logic-check CORNER=ff). The bench now runs that way.
 - **d_cosim image not found.** ngspice lowers the case of sim_args, so a project path with capitals cannot name the Icarus image. The conversion bench links the image into its run folder and names it there.
 - **Unknown edges at the input bridge.** A band between the bridge's two thresholds gives x, and Verilog counts 0 to x to 1 as two clock edges. Both thresholds are at 0.8 V.
-- **Whole macro with the kit-cell logic reads wrong codes (open).** adc_tt at tt gave 32, 63 and 799 for inputs whose ideal codes are 128.0, 544.0 and 928.0, while the RTL under d_cosim in the same macro meets dc_error at every corner and the kit-cell view driven alone agrees with the RTL. The cause is not found yet.
+- **Whole macro with the kit-cell logic read wrong codes.** adc_tt at tt gave 32, 63 and 799 for inputs whose ideal codes are 128.0, 544.0 and 928.0, while the RTL under d_cosim in the same macro met dc_error. With the bench's nodes saved, the counter's first bit rose at 251.00 ns while the clock was still at 0.89 V, and the second bit then took the new value in the same edge, so the count went 0, 1, 3 and valid came six cycles early. ngspice had crossed the clock edge in 0.3 ns steps with its default trtol of 7, and the flip-flops' latches converged to the wrong state. The d_cosim runs never showed it because ngspice sets trtol to 1 by itself when XSPICE devices are present. The conversion bench now sets trtol=1 for both logic views, and `signoff sim signoff/adc10.toml adc_tt --corner tt` reads 128, 544 and 927 (within 1 LSB), at about 33 CPU-minutes a run against 21 before. A clock buffer in front of the logic, tried first with trtol at 7, made it worse (flip-flops toggled on falling edges).
+
+## Layout
+
+- **N-well spacing (nwell.2a, and hvi.5 in Magic).** Each PMOS device cell has its own n-well, and the gaps between adjacent wells were 0.3 to 1 um, which is less than the 1.27 um rule. We fixed this by drawing one n-well over every PMOS. It ends 4.7 um above the deep n-well, which needs 4.5 um.
+- **Metal 1 notch at the MPlb diode tie (met1.2).** The strap from the drain to the gate contact was 0.23 um tall, while the via 1 landing beside it was 0.26 um tall. The 0.015 um step left a 0.12 um notch. We fixed it by making the strap as tall as the landing.
+- **Top-plate risers too close to the MIM bottom plates.** The metal3 risers that carry outp, outn, rap and ran up to the capacitors first ended 0.55 um below the bottom plates, with their via3 and metal4 lead there. Magic reported capm.11 (unrelated metal3 within 1.34 um of capm) and KLayout reported capm.2b_a (metal3 within 1.2 um of a bottom plate), four places each. Each riser now ends 1.25 um below its bottom plate and continues on metal4 into the top plate, and both decks find nothing.
+- **Generator call form.** `magic::gencell` takes the device parameters as separate key and value words, and stops with "wrong # args" when they are given as one list. The script calls `magic::gencell_makecell`, which returns the generated cell's name, and places every instance with `getcell` at the gate or capacitor centre, so both halves can be mirrored by coordinates alone.
