@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias ota cmfb mdac_array comp subadc_front clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN := ota cmfb
+DRAWN := ota cmfb mdac_array
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.2

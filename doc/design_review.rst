@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, who worked concrete
 cases through it and kept only faults they could show. Each row gives the failing case, its severity,
 the fix now in the design or the reason for none, and the test or run that covers it. A later reading
-of the plan added the rows S1 and S2.
+of the plan added the rows S1 and S2, and a reading of the first cut the rows T1 and T2.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,8 @@ of the plan added the rows S1 and S2.
      - The 4 fF trim unit is under the 2 um minimum of Magic's MIM generator.
      - low
      - Such units are drawn directly in the layout.
-     - Not built yet: the drawn core is pending.
+     - DRC of mdac_array in Magic and KLayout (``signoff run signoff/mdac.toml``), whose trim units are
+       drawn as capm and via3 layers.
    * - S1
      - While tracking, an amplifier with its outputs clamped to vcm has no feedback. A 3 mV input offset
        saturates the first stage and draws up to 0.4 mA from the vcm pin, against the 0.5 uA that the
@@ -112,3 +113,19 @@ of the plan added the rows S1 and S2.
        low for the first two frames after reset.
      - ``make cmc-start`` (tt, vin = 0.2 V): with cmc started at vssa and at vdda, cmc is within 10 mV of
        its level in 0.38 and 0.63 us, and the first valid code is 640 against 640.00 in both.
+   * - T1
+     - The switch between the top plates and the amplifier input closes in the amplification phase, so
+       it sits inside the loop. At ss, 1.62 V and -40 C both of its devices have little overdrive at
+       vcm, and its resistance with the input pair's gate capacitance makes a pole near the loop's
+       unity-gain frequency.
+     - medium
+     - Not done yet: the switch is to be sized for a pole at least three times above the unity-gain
+       frequency at every corner, with its resistance recorded. ota_stb keeps the switch in the loop.
+     - Pending (switch_pole on signoff/pending).
+   * - T2
+     - The trim steps were measured by hand at tt only, so a step that turns negative at another corner
+       or after extraction would go unseen, and the model needs the steps.
+     - low
+     - A bench of its own measures C1 against C2 at all 32 codes on both sides.
+     - trim_steps and its row trim_monotonic at every corner: the least step is 0.041% (ff_1v62) and
+       the largest 0.067% (ss).

@@ -26,16 +26,18 @@ the ten digits into the 10-bit code.
 
 ## Results
 
-Every figure is on the schematic (nothing is drawn yet) and comes from `signoff sim signoff/adc10.toml
-BENCH --corner C`, the bench and corners named in the row. The worst corner is given.
+The amplifier (ota) and the common-mode feedback (cmfb) are drawn, and every row of
+signoff/adc10.toml simulates their extracted netlists; the capacitor array is drawn and checked in
+signoff/mdac.toml but stays schematic in the converter rows (see signoff/pending). Each figure comes
+from `signoff sim signoff/adc10.toml BENCH --corner C`, the bench and corner named in the row.
 
 | Row | Limit | tt | ss | ff | ff_1v62 | Bench |
 |---|---|---|---|---|---|---|
-| amp_gain, least local gain over ±0.8 V out | ≥ 72 dB | 104.07 | 102.36 | 99.52 | 90.48 | ota_dc |
-| amp_pm_dm, amplification phase | ≥ 55° | 97.05 | 103.04 | 93.01 | 93.81 | ota_stb |
-| amp_pm_cm, amplification phase | ≥ 45° | 75.67 | 83.36 | 71.51 | 75.44 | ota_stb |
-| amp_pm_hold, least of both in hold | ≥ 45° | 77.63 | 84.90 | 72.96 | 75.74 | ota_stb |
-| residue_settle, 1.6 V step to 0.78 mV | ≤ 100 ns | 42.1 | 71.4 | 31.9 | 35.4 | mdac_settle |
+| amp_gain, least local gain over ±0.8 V out | ≥ 72 dB | 104.14 | 102.47 | 99.56 | 90.59 | ota_dc |
+| amp_pm_dm, amplification phase | ≥ 55° | 95.44 | 101.43 | 91.16 | 92.73 | ota_stb |
+| amp_pm_cm, amplification phase | ≥ 45° | 73.51 | 81.80 | 69.05 | 74.13 | ota_stb |
+| amp_pm_hold, least of both in hold | ≥ 45° | 74.92 | 83.04 | 70.01 | 73.98 | ota_stb |
+| residue_settle, 1.6 V step to 0.78 mV | ≤ 100 ns | 44.8 | 74.7 | 32.6 | 36.2 | mdac_settle |
 | bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0 | 0.135 | 0 | 0.075 | bias_startup |
 | comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 16.25 (worst sample) | | | | comp_offset |
 | dc_error, eight inputs, trim code 16 | ≤ 2 LSB | 0.76 | 0.76 | 1.56 | 0.68 | adc_dc |
@@ -45,16 +47,28 @@ BENCH --corner C`, the bench and corners named in the row. The worst corner is g
 | trim_monotonic (project row), least trim step | ≥ 0 % | 0.0470 | 0.0533 | 0.0415 | 0.0413 | trim_steps |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | | logic_sim |
 
-The amplifier, settling and bias rows come from the whole run `signoff run signoff/adc10.toml` of this
-revision; comp_offset's nominal corners (2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62) and
-the phase gaps come from `signoff sim` of the same benches. Still open: model_agreement and dnl_trimmed
-(no model yet), the logic's flow rows, and every figure on the extracted layout (see signoff/pending).
-trim_monotonic comes from `signoff sim signoff/adc10.toml trim_steps --corner C`. Between neighbouring codes
-C1 moves by 0.047% to 0.061% at tt (0.048% in the bridged bits, 0.061% where the bridge hands over to the
-direct bits), over -0.795% to +0.734% of C2, and C1 is within 0.001% of C2 at code 16. The step is 0.054%
-at ss and 0.042% at ff, and the largest offset from C2 at code 16 over the four corners is 0.007% (ff_1v62).
-The crossing corners are recorded in doc/crossings.md (`make crossings`).
-main_typical and power come from `signoff sim signoff/adc10.toml adc_tt --corner tt` of this revision's logic and circuits, with the amplifier and CMFB schematic: codes 128, 544 and 927 for -0.6, 0.05 and 0.65 V (ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the vrefp and vrefn pins draw at most 0.37 uA DC and vcm at most 0.04 uA.
+The amplifier and settling rows are on the extracted ota and cmfb. bias_startup, comp_threshold,
+dc_error and phase_gap come from the whole run `signoff run signoff/adc10.toml` of the revision
+before the drawn leaves (their circuits are unchanged; dc_error still used the amplifier's
+schematic). comp_offset's nominal corners are 2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and
+ff_1v62. main_typical and power come from adc_tt with the amplifier and CMFB schematic: codes 128,
+544 and 927 for -0.6, 0.05 and 0.65 V (ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the
+vrefp and vrefn pins draw at most 0.37 uA DC and vcm at most 0.04 uA. Still open: model_agreement
+and dnl_trimmed (no model yet), the logic's flow rows, and the rest of signoff/pending.
+
+Between neighbouring trim codes C1 moves by 0.047% to 0.061% at tt (0.048% in the bridged bits,
+0.061% where the bridge hands over to the direct bits), over -0.795% to +0.734% of C2, and C1 is
+within 0.001% of C2 at code 16 (trim_steps, schematic array). The crossing corners are recorded in
+doc/crossings.md (`make crossings`); every block meets its rows there.
+
+## Layout
+
+![Drawn leaves of the MDAC core: ota, cmfb and mdac_array](doc/core_layout.png)
+
+ota (87 × 54 um), cmfb (34 × 19 um) and mdac_array (194 × 97 um) are each drawn by a Magic Tcl
+script in layout/ and pass DRC in Magic and KLayout and LVS (`signoff run signoff/mdac.toml`). The
+placement of the three into the core is not drawn yet. doc/layout.md describes the floorplans and
+their matching; the picture is made by `make layout-png` from the built GDS.
 
 ## Commands
 
@@ -64,15 +78,17 @@ make check    # the test command: unit tests, then signoff run on every configur
 ```
 
 `make check` is what CI runs (`.ci/run`). Other targets: `make test` (unit tests alone),
-`make -f logic.mk logic-sim` (the logic's Icarus bench), `make crossings` (block benches at the
-crossing corners, outside CI, written to doc/crossings.md).
+`make -f logic.mk logic-sim` (the logic's Icarus bench), `make layouts` (the drawn leaves under
+build/layout/), `make crossings` (block benches at the crossing corners, outside CI, written to
+doc/crossings.md).
 
 ## What it needs
 
 - `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed
   off. SIGNOFF OPEN means that every failure stands on signoff/pending.
 - ngspice 45 with d_cosim and Icarus Verilog (the logic under ngspice), xschem (leaf netlists), Yosys
-  with read_slang (the logic's kit-cell view), and the sky130A PDK in `$PDK_ROOT`.
+  with read_slang (the logic's kit-cell view), Magic, netgen and KLayout (layout, its checks and its
+  picture, with the klayout Python module in `$PYTHON_EXE`), and the sky130A PDK in `$PDK_ROOT`.
 - Python 3 with numpy and pytest (requirements.txt).
 
 ## Layout of the tree
@@ -81,12 +97,13 @@ crossing corners, outside CI, written to doc/crossings.md).
 |---|---|
 | xschem/ | leaf schematics and symbols: bias, ota, cmfb, mdac_array, comp, subadc_front, clkgen |
 | spice/ | upper levels mdac, subadc, adc10, and the d_cosim wrapper of the logic |
+| layout/ | Magic Tcl scripts of the drawn leaves and their make rules |
 | rtl/ | adc10_ctrl, adc10_correct, adc10_logic |
 | benches/ | ngspice testbenches |
 | adc10/ | measurement code (settling, gain, phase margin, code error) and the conversion bench |
 | scripts/ | Yosys script, the translator of the gate-level logic into kit-cell SPICE, the writer of the crossing record |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
-| doc/ | design review, design failures, review records, crossing record |
+| doc/ | design review, design failures, layout notes and picture, review records, crossing record |
 | tests/ | unit tests, their cases, and planted faults |
 
 ## Bench run times
@@ -99,15 +116,14 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | clkgen_phases | 52 s | 1 min |
 | ota_dc | 13 s | 1 min |
 | ota_stb | 4 s | 1 min |
-| mdac_settle | 3.2 min | 1 min (missed: 2 us of clocked tracking first, for the CMFB) |
+| mdac_settle | about 1 min (largest of the four corners in the whole run) | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
 | trim_steps | 40 s (32 codes) | 1 min |
 | adc_dc | 3.8 min an input | 2 min an input (missed) |
 | adc_tt | three runs of one input each, in parallel, about 33 min each | 12 min (missed) |
 | logic_sim | 1 s | 1 min |
 
-Outside CI: `make logic-check` takes about 8 CPU-minutes a corner (both logic views agree at tt, ss,
-ff and ff_1v62), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes, `make crossings`
+Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at ff), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes, `make crossings`
 8 CPU-minutes (18 runs, two at a time). The converter
 runs are slow because every clock edge moves the clock generator, the comparators and the logic,
 and the two frames that the logic waits after reset come before the measured one.

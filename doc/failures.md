@@ -50,3 +50,7 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Metal 1 notch at the MPlb diode tie (met1.2).** The strap from the drain to the gate contact was 0.23 um tall, while the via 1 landing beside it was 0.26 um tall. The 0.015 um step left a 0.12 um notch. We fixed it by making the strap as tall as the landing.
 - **Top-plate risers too close to the MIM bottom plates.** The metal3 risers that carry outp, outn, rap and ran up to the capacitors first ended 0.55 um below the bottom plates, with their via3 and metal4 lead there. Magic reported capm.11 (unrelated metal3 within 1.34 um of capm) and KLayout reported capm.2b_a (metal3 within 1.2 um of a bottom plate), four places each. Each riser now ends 1.25 um below its bottom plate and continues on metal4 into the top plate, and both decks find nothing.
 - **Generator call form.** `magic::gencell` takes the device parameters as separate key and value words, and stops with "wrong # args" when they are given as one list. The script calls `magic::gencell_makecell`, which returns the generated cell's name, and places every instance with `getcell` at the gate or capacitor centre, so both halves can be mirrored by coordinates alone.
+- **Metal1 area at the gate contacts (met1.6 in Magic, m1.6 in KLayout).** The kit cells carry a metal1 pad of 0.29 × 0.23 um on every gate contact, which is under the 0.083 um² minimum when no wire lands on it. Only one gate contact of each device is wired, so 672 (Magic) and 224 (KLayout) places failed. We lengthened every pad outwards to 0.29 × 0.31 um, which keeps 0.16 um from the source/drain metal.
+- **Port labels on vias.** Labels placed at the first connection of a track were moved by Magic from metal2 to via2. Every track now runs 1 um past its last connection, and its label sits there on plain metal2.
+- **Extracted array moves the interstage gain (open).** With the array's layout key in signoff/adc10.toml, `signoff sim signoff/adc10.toml adc_dc --corner tt` read codes 14, 519 and 1009 for -0.781, 0.012 and 0.779 V (1.84, 0.68 and 1.56 LSB) at trim code 16, against 0.76 LSB worst on the schematic. The extraction adds about 48 fF from each summing node to the C1 bottom plates, 47 fF to the C2 bottom plates and 16 fF to vcm. The converter rows keep the array's schematic until the trim code is searched on the extracted array. mdac_settle on the extracted core also holds the output at -0.776 V in place of -0.803 V before the step, which is not traced yet.
+- **Trim-step bench on the extracted array (open).** The operating point of trim_steps fails over to a transient one with the extracted array, so the bench is not run on it yet.

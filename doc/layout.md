@@ -1,6 +1,6 @@
 # Layout of the MDAC core
 
-The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that places and wires its own devices from the kit's generators (`make layouts` builds them under build/layout/). The amplifier and the common-mode feedback are drawn; the capacitor array and the placement of the three (mdac.tcl) are not yet, and stand on signoff/pending. `signoff run signoff/mdac.toml` checks DRC in Magic and KLayout and LVS for every drawn leaf.
+The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that places and wires its own devices from the kit's generators (`make layouts` builds them under build/layout/). The amplifier, the common-mode feedback and the capacitor array are drawn; the script that places the three (mdac.tcl) is not written yet and stands on signoff/pending. `signoff run signoff/mdac.toml` checks DRC in Magic and KLayout and LVS for every drawn leaf.
 
 ## Amplifier
 
@@ -26,5 +26,27 @@ Matching is drawn as follows:
 ## Common-mode feedback
 
 The CMFB is drawn by layout/cmfb.tcl. The outp side lies at x < 0 and the outn side is its mirror image about x = 0. The two 7 x 7 um sense capacitors abut at the axis and share their bottom plate (cmc), and the 5 x 5 um refresh capacitors sit mirrored outside them. The lvt switches form two rows under the capacitors, NMOS below PMOS, with metal2 tracks for the clock phases and metal3 and metal4 risers to the capacitor plates. The cell measures 34.4 x 19.4 um (cmfb.area_um2 = 669 from `signoff run signoff/mdac.toml --only drc,lvs`).
+
+## Capacitor array
+
+The array is drawn by layout/mdac_array.tcl, which Magic runs in batch (`make -f layout/mdac_array.mk build/layout/mdac_array.gds`). The MIM units of both sizes are drawn as layers (capm, its via3 field and metal4 on a metal3 plate), so the 11.03 um units and the 1.265 um trim units are contacted the same way. Every transistor is a kit cell from `magic::gencell_makecell`. The cell measures 193.9 × 96.6 um (18731 um², mdac_array.area_um2).
+
+The p half lies at x < 0 and the n half is its mirror image about x = 0. From the bottom, the cell holds:
+
+| Band | Contents |
+|---|---|
+| MIM array | one ring of 24 dummy units around both C1/C2 cores, C3 (2 × 2 on one plate) and the trim rows outside the ring |
+| source/drain channel | 18 metal2 tracks, one for each switched net, split at the axis where the halves differ |
+| NMOS row | with a substrate tap strip (vssa) below |
+| gate channel | 28 metal2 tracks, one for each switch phase and trim line |
+| PMOS row | in one n-well, with an n-tap strip (vdda) above |
+
+Matching is drawn as follows:
+
+- Each core has two rows of four units, reading A B B A and B A A B (A = C1, B = C2), so C1 and C2 share their centroid. Both cores sit inside one ring of dummy units whose plates are shorted by a via3 and tied to vssa by a metal1 ring, so LVS drops them.
+- The trim row and its copy are identical in geometry and unit order (bits 2, 1, 0 behind the bridge capacitor, the bridge capacitor, bits 4 and 3), with the units of one bit on one plate. Only their wiring differs.
+- Bottom plates are reached by via2 in a tab above each capm, and top plates by metal4. Every net leaves the array on a metal4 riser and drops to its source/drain track, so no riser meets a switch's metal3 vertical. A switch column is moved outwards where its vertical would cross a riser's landing.
+
+Transmission gates are drawn as columns, the NMOS below and the PMOS above, with both devices' sources and drains on metal2 buses joined by metal3 verticals. At L = 0.15 um the kit puts the gate contacts of alternate fingers at opposite ends, so a poly bar joins all fingers at the end that is wired. The five trim inverters sit on the axis and are shared by both halves.
 
 Antenna rules are not run, because signoff does not run them. The planted layout fault (tests/faults/ota_missing_tail_via.patch) leaves out the via that joins the input pair's tail to the tail source, and LVS of signoff/mdac.toml catches it.
