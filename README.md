@@ -123,7 +123,7 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | adc_tt | three runs of one input each, in parallel, about 33 min each | 12 min (missed) |
 | logic_sim | 1 s | 1 min |
 
-Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at ff), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes, `make crossings`
+Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at tt and ff), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes, `make crossings`
 8 CPU-minutes (18 runs, two at a time). The converter
 runs are slow because every clock edge moves the clock generator, the comparators and the logic,
 and the two frames that the logic waits after reset come before the measured one.
