@@ -28,8 +28,9 @@ the ten digits into the 10-bit code.
 
 The amplifier (ota) and the common-mode feedback (cmfb) are drawn, and every row of
 signoff/adc10.toml simulates their extracted netlists; the capacitor array is drawn and checked in
-signoff/mdac.toml but stays schematic in the converter rows (see signoff/pending). Each figure comes
-from `signoff sim signoff/adc10.toml BENCH --corner C`, the bench and corner named in the row.
+signoff/mdac.toml but stays schematic in the converter rows (see signoff/pending). Every figure comes
+from the whole run `signoff run signoff/adc10.toml` in a clean-clone `.ci/run` whose circuits, logic
+and benches are those of this revision (bench and corner named in the row).
 
 | Row | Limit | tt | ss | ff | ff_1v62 | Bench |
 |---|---|---|---|---|---|---|
@@ -40,21 +41,21 @@ from `signoff sim signoff/adc10.toml BENCH --corner C`, the bench and corner nam
 | residue_settle, 1.6 V step to 0.78 mV | ≤ 100 ns | 44.8 | 74.7 | 32.6 | 36.2 | mdac_settle |
 | bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0 | 0.135 | 0 | 0.075 | bias_startup |
 | comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 16.25 (worst sample) | | | | comp_offset |
-| dc_error, eight inputs, trim code 16 | ≤ 2 LSB | 0.76 | 0.76 | 1.56 | 0.68 | adc_dc |
+| dc_error, eight inputs, trim code 16 | ≤ 2 LSB | 0.76 | 0.76 | 1.56 | 0.56 | adc_dc |
 | main_typical, logic as kit-cell transistors | ≤ 2 LSB | 1 | | | | adc_tt |
-| power, all pins, logic as transistors | ≤ 1.5 mW | 0.977 | | | | adc_tt |
+| power, all pins, logic as transistors | ≤ 1.5 mW | 0.981 | | | | adc_tt |
 | phase_gap (project row), least non-overlap | ≥ 2 ns | 2.56 | 3.69 | 2.06 | 2.33 | clkgen_phases |
 | trim_monotonic (project row), least trim step | ≥ 0 % | 0.0470 | 0.0533 | 0.0415 | 0.0413 | trim_steps |
+| phase_lead (project row), top plate before bottom plate | ≥ 0.1 ns | 1.53 | 2.27 | 1.21 | 1.30 | clkgen_phases |
 | logic_bench and logic_reset | 0 | 0 and 0 | | | | logic_sim |
 
-The amplifier and settling rows are on the extracted ota and cmfb. bias_startup, comp_threshold,
-dc_error and phase_gap come from the whole run `signoff run signoff/adc10.toml` of the revision
-before the drawn leaves (their circuits are unchanged; dc_error still used the amplifier's
-schematic). comp_offset's nominal corners are 2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and
-ff_1v62. main_typical and power come from adc_tt with the amplifier and CMFB schematic: codes 128,
-544 and 927 for -0.6, 0.05 and 0.65 V (ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the
-vrefp and vrefn pins draw at most 0.37 uA DC and vcm at most 0.04 uA. Still open: model_agreement
-and dnl_trimmed (no model yet), the logic's flow rows, and the rest of signoff/pending.
+comp_offset's nominal corners are 2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62
+(`signoff sim` of the same bench). main_typical reads codes 128, 544 and 927 for -0.6, 0.05 and 0.65 V
+(ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the vrefp and vrefn pins draw at most 0.38 uA
+DC and vcm at most 0.05 uA. On the extracted ota, cmfb and mdac_array together, core_settle in
+signoff/mdac.toml reads 37.3, 61.5, 25.0 and 31.1 ns at tt, ss, ff and ff_1v62 (`signoff run
+signoff/mdac.toml --only spec`). Still open: model_agreement and dnl_trimmed (no model yet), the
+logic's flow rows, and the rest of signoff/pending.
 
 Between neighbouring trim codes C1 moves by 0.047% to 0.061% at tt (0.048% in the bridged bits,
 0.061% where the bridge hands over to the direct bits), over -0.795% to +0.734% of C2, and C1 is
@@ -119,7 +120,7 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | mdac_settle | about 1 min (largest of the four corners in the whole run) | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
 | trim_steps | 40 s (32 codes) | 1 min |
-| adc_dc | 3.8 min an input | 2 min an input (missed) |
+| adc_dc | about 4.4 min an input | 2 min an input (missed) |
 | adc_tt | three runs of one input each, in parallel, about 33 min each | 12 min (missed) |
 | logic_sim | 1 s | 1 min |
 
