@@ -35,8 +35,14 @@ doc/core_layout.png: $(LAYOUTS) scripts/layout_png.py
 	$${PYTHON_EXE:?needs the Python that has the klayout module} scripts/layout_png.py $(LAYOUTS) --out $@
 
 # one conversion at typical, logic under d_cosim; prints the code
+# signoff sim exits non-zero while model_agreement has no model code to compare, so the printed
+# code is judged here: a run that printed none fails.
 convert: build
-	signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=$(VIN) --out build/signoff/convert
+	rm -rf build/signoff/convert
+	-signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=$(VIN) --out build/signoff/convert
+	@grep -h -E '^(vin_v|code|error_lsb) = ' build/signoff/convert/spec/adc_dc/*/command.log | grep -q '^code = [0-9]' \
+	  || { echo 'convert: the conversion printed no code'; exit 1; }
+	@grep -h -E '^(vin_v|code|error_lsb) = ' build/signoff/convert/spec/adc_dc/*/command.log
 
 test: build
 	$(PYTHON) -m pytest -q tests
