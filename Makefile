@@ -26,7 +26,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 include logic.mk
-include $(DRAWN:%=layout/%.mk)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# each drawn leaf is one Magic script that writes build/layout/CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@! grep -q '^Error' $(@D)/$*.log || { grep '^Error' $(@D)/$*.log; exit 1; }
+	@test -s $@
 
 # picture of the drawn leaves for the docs, from the built GDS
 layout-png: doc/core_layout.png

@@ -1,7 +1,7 @@
 # The left half carries the outp side and the right half the outn side, mirrored about x = 0.
 # Coordinates are in um, and Magic's internal grid is 5 nm.
 
-set out [expr {[info exists env(CMFB_GDS)] ? $env(CMFB_GDS) : "build/layout/cmfb.gds"}]
+set out build/layout/cmfb.gds
 
 drc off
 units internal

@@ -2,7 +2,7 @@
 # Coordinates are in um. From the bottom: the MIM array, the source/drain channel, the NMOS
 # row, the gate channel and the PMOS row.
 
-set out [expr {[info exists env(ARRAY_GDS)] ? $env(ARRAY_GDS) : "build/layout/mdac_array.gds"}]
+set out build/layout/mdac_array.gds
 
 drc off
 snap internal

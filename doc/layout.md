@@ -4,7 +4,7 @@ The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that
 
 ## Amplifier
 
-The amplifier is drawn by layout/ota.tcl, which Magic runs in batch (`make -f layout/ota.mk build/layout/ota.gds`). Every transistor, resistor and capacitor is a kit device cell (sky130::*_draw through `magic::gencell_makecell`) with its own guard ring. The wiring is drawn as rectangles in the top cell, which runs horizontal buses on metal 2 and vertical trunks on metal 3. The cell measures 87 × 54 um (4707 um², ota.area_um2 from the drc and lvs run below).
+The amplifier is drawn by layout/ota.tcl, which Magic runs in batch (`make layouts`). Every transistor, resistor and capacitor is a kit device cell (sky130::*_draw through `magic::gencell_makecell`) with its own guard ring. The wiring is drawn as rectangles in the top cell, which runs horizontal buses on metal 2 and vertical trunks on metal 3. The cell measures 87 × 54 um (4707 um², ota.area_um2 from `signoff run signoff/mdac.toml`).
 
 The p half lies at x < 0 and the n half is its mirror image about x = 0. The rows, from the bottom, are:
 
@@ -29,7 +29,7 @@ The CMFB is drawn by layout/cmfb.tcl. The outp side lies at x < 0 and the outn s
 
 ## Capacitor array
 
-The array is drawn by layout/mdac_array.tcl, which Magic runs in batch (`make -f layout/mdac_array.mk build/layout/mdac_array.gds`). The MIM units of both sizes are drawn as layers (capm, its via3 field and metal4 on a metal3 plate), so the 11.03 um units and the 1.265 um trim units are contacted the same way. Every transistor is a kit cell from `magic::gencell_makecell`. The cell measures 193.9 × 96.6 um (18731 um², mdac_array.area_um2).
+The array is drawn by layout/mdac_array.tcl, which Magic runs in batch (`make layouts`). The MIM units of both sizes are drawn as layers (capm, its via3 field and metal4 on a metal3 plate), so the 11.03 um units and the 1.265 um trim units are contacted the same way. Every transistor is a kit cell from `magic::gencell_makecell`. The cell measures 193.9 × 96.6 um (18731 um², mdac_array.area_um2).
 
 The p half lies at x < 0 and the n half is its mirror image about x = 0. From the bottom, the cell holds:
 
