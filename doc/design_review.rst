@@ -119,9 +119,18 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
        vcm, and its resistance with the input pair's gate capacitance makes a pole near the loop's
        unity-gain frequency.
      - medium
-     - Not done yet: the switch is to be sized for a pole at least three times above the unity-gain
-       frequency at every corner, with its resistance recorded. ota_stb keeps the switch in the loop.
-     - Pending (switch_pole on signoff/pending).
+     - The switch was measured in the frozen amplification phase with every load in place, and its
+       sizes stay (NMOS 4/0.15 um, PMOS 12/0.35 um with three fingers, both sides). In switch_pole its
+       resistance is 520 Ω at tt, 1926 Ω at ss, 318 Ω at ff and 685 Ω at ff_1v62, so it stays within
+       the 2 kΩ allowed at ss. The summing node holds 264 to 290 fF, of which 227 to 250 fF is the
+       amplifier input, so the pole lies at 1090, 313, 1727 and 834 MHz, 8.55 to 22.2 times the loop's
+       unity-gain frequency. The switch costs at most 6.7° of phase at the crossover (ss). ota_stb
+       keeps the switch in the loop.
+     - switch_pole and its row switch_pole (at least 3) at every corner, ``signoff sim
+       signoff/adc10.toml switch_pole --corner C`` on the extracted ota and the array's schematic:
+       unity-gain frequency 56.2, 36.6, 77.9 and 53.5 MHz and ratio 19.4, 8.55, 22.2 and 15.6 at tt,
+       ss, ff and ff_1v62. The crossover matches the "phi2 dm" line of ``signoff sim
+       signoff/adc10.toml ota_stb --corner C`` within 0.1% at every corner.
    * - T2
      - The trim steps were measured by hand at tt only, so a step that turns negative at another corner
        or after extraction would go unseen, and the model needs the steps.

@@ -117,6 +117,7 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | clkgen_phases | 52 s | 1 min |
 | ota_dc | 13 s | 1 min |
 | ota_stb | 4 s | 1 min |
+| switch_pole | 5 s | 1 min |
 | mdac_settle | about 1 min (largest of the four corners in the whole run) | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
 | trim_steps | 40 s (32 codes) | 1 min |

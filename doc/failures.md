@@ -37,6 +37,13 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 
 - **Settling time read as the whole window.** The residue starts to move as p2a's gate falls, before the phase line crosses mid-rail, so the last samples of the window left the 0.78 mV band. The settling script now ends the window 1 ns before the phase line falls.
 
+## Switch pole bench
+
+- **Device parameters of the amplifier not found.** The first switch_pole read the input pair's gate capacitance from the operating point as `@m.xamp.xmninn...[cgg]`, and ngspice stopped at ss because the rows simulate the extracted ota, whose devices are renumbered. The bench now reads the amplifier input from the current of a 0 V source in each input lead, and reads nothing from device names.
+- **Resistance from the device conductance read low.** The gds of the two devices at the operating point gave 1854 Ω at ss, against 1926 Ω from the AC run, because gds leaves out the diffusion resistance that the model puts outside the channel (rsh times nrs and nrd). The bench takes the resistance from the shift in the switch's time constant when 100 fF is added to each summing node, which also works on an extracted array.
+- **Vectors of an earlier ac run not found.** `ac1.voltage_return` named no plot, because the first ac run after the two operating points is named ac2. The bench keeps the name of each plot from `$curplot`.
+- **Summing-node capacitance read at the pole.** The 45° point of the top plate to summing node transfer lay at 385 MHz at ss, which with 1854 Ω means 223 fF, less than the 227 fF of the amplifier input alone. The Miller part of the input pair fades with frequency, so the capacitance is now read at the loop's crossover, which gives 264 fF and 313 MHz (switch_pole at ss).
+
 ## Logic
 
 - **Transistor view of the logic double-counted at ff.** With the 2 ns clock edges at ff, 105 C and 1.98 V, the counter's first bit toggled at 250, 500 and 626 ns (make logic-check at ff, KLU and 2 ns steps). A clock buffer put in by synthesis (clkbufmap) hid it at ff, but at tt the flip-flops on the falling edge then took their clock late, so the buffer went out again. The cause was the simulator and not the cells: with 0.5 ns steps and the default solver the same bench reads codes 0, 1023, 511 and 592 in both views at ff, with valid within 1 ns of the RTL's (make logic-check CORNER=ff). The bench now runs that way.
