@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias ota cmfb mdac_array comp subadc_front clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN := ota cmfb mdac_array
+DRAWN := ota cmfb mdac_array mdac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.2
@@ -35,6 +35,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 	@! grep -q '^Error' $(@D)/$*.log || { grep '^Error' $(@D)/$*.log; exit 1; }
 	@test -s $@
+
+# the core places the built leaves
+build/layout/mdac.gds: build/layout/mdac_array.gds build/layout/ota.gds build/layout/cmfb.gds
 
 # picture of the drawn leaves for the docs, from the built GDS
 layout-png: doc/core_layout.png

@@ -1,5 +1,5 @@
 ota_stb: loop gain of the amplifier by Tian's two injections, both phases frozen
-* The leaves are wired here as in spice/mdac.spice, with its wire loads, because the probes
+* The leaves are wired here as in spice/mdac.spice, with estimated wire loads, because the probes
 * must sit between the amplifier outputs and everything they drive.
 .include ../spice/subadc.spice
 

@@ -132,8 +132,9 @@ proc gatebar {name side first last} {
 
 # PLACEMENT
 # Coordinates are in um. The p half lies at x < 0, and the n half is its mirror image about x = 0.
-# Rows from the bottom are the bias and CM devices, the NMOS row, the input pair in deep n-well,
-# the PMOS loads and cascodes, and the second-stage loads. The capacitors and nulling resistors sit at the sides.
+# Rows from the bottom are the NMOS row with the bias and CM devices at its ends, the input pair in
+# deep n-well, the PMOS loads and cascodes, and the second-stage loads. The capacitors and nulling
+# resistors sit at the sides.
 foreach side {p n} sign {-1 1} {
     mos mcs$side nfet_01v8 4 1 2 [expr {$sign * 6.3}] -0.5
     mos mdr$side nfet_01v8 5 0.5 4 [expr {$sign * 11.3}] 0
@@ -142,8 +143,8 @@ foreach side {p n} sign {-1 1} {
     mos mld$side pfet_01v8 10 0.5 12 [expr {$sign * 8.5}] 37.1
 }
 mos mtail nfet_01v8 5 1 4 0 0
-mos mcm nfet_01v8 4 1 1 -2.5 -8
-mos mlb nfet_01v8 2 1 1 2.5 -8
+mos mcm nfet_01v8 4 1 1 -17 -0.5
+mos mlb nfet_01v8 2 1 1 17 -1.5
 mos pair nfet_01v8_lvt 5 0.5 26 0 10
 mos mctl pfet_01v8 4.75 0.5 10 0 25.2
 mos mplb pfet_01v8 8 0.5 1 -1.655 36.1
@@ -212,34 +213,31 @@ foreach side {p n} sign {-1 1} {
     gates mcs$side bot $sink
     gates mcs$side top $cas
 }
-hbus [gx mcsp 1] [gx mcsn 0] [pady mtail bot]
+hbus [gx mcsp 1] [gx mlb 0] [pady mtail bot]
 hbus [gx mcsp 0] [gx mcsn 1] [pady mcsp top]
 
-# BIAS AND CM ROW
-via1 [cx mcm 0] -8
-via1 [expr {-2.5 - [field mcm ringx]}] -8
-hbus [cx mcm 0] [expr {-2.5 - [field mcm ringx]}] -8
-via2 -3.4 -8
-trunk -3.4 -8 $vssa_y
-via2 -3.4 $vssa_y
-via1 [cx mcm 1] -8
-via2 [cx mcm 1] -8
-gates mcm bot 0
-hbus [gx mcm 0] -5 [pady mcm bot]
-
-via1 [cx mlb 1] -8
-via1 [expr {2.5 + [field mlb ringx]}] -8
-hbus [cx mlb 1] [expr {2.5 + [field mlb ringx]}] -8
-via2 3.4 -8
-trunk 3.4 -8 $vssa_y
-via2 3.4 $vssa_y
-via1 [cx mlb 0] -8
-via2 [cx mlb 0] -8
-gates mlb top 0
-hbus [gx mlb 0] 2.6 [pady mlb top]
-via2 2.6 [pady mlb top]
-trunk 2.6 [pady mlb top] [pady mtail bot]
-via2 2.6 [pady mtail bot]
+# BIAS AND CM DEVICES
+# mcm and mlb sit at the ends of the NMOS row. Their drains run under the row on metal2 to the
+# vcp and vlp trunks, and mlb's gate sits on the vbn bus.
+set feed_y -3.5
+set drain_y -2.2
+contacts mcm 0 $vssa_y
+ring mcm $vssa_y
+contacts mlb 1 $vssa_y
+ring mlb $vssa_y
+hbus [expr {-17 - [field mcm ringx]}] [expr {17 + [field mlb ringx]}] $vssa_y
+gates mcm top 0
+hbus [gx mcm 0] -19.5 [pady mcm top]
+gates mlb bot 0
+foreach name {mcm mlb} contact {1 0} trunkx {-1.855 1.855} {
+    set x [cx $name $contact]
+    via1 $x $drain_y
+    via2 $x $drain_y
+    trunk $x $drain_y $feed_y
+    via2 $x $feed_y
+    hbus $x $trunkx $feed_y
+    via2 $trunkx $feed_y
+}
 
 # INPUT PAIR
 # Drain contacts 2, 4, ... 24 read A B B A A B B A A B B A (A = fp, B = fn), each between two
@@ -362,7 +360,7 @@ ring mplb $vdd1_y
 dummy mplb 0 1 bot
 gates mplb bot 0
 via2 1.855 $vlp_y
-trunk 1.855 -8 $vlp_y
+trunk 1.855 $feed_y $vlp_y
 
 contacts mcmd {0 2} $vdd1_y
 ring mcmd $vdd1_y
@@ -372,7 +370,7 @@ set vcp_y [pady mcmd bot]
 via1 [cx mcmd 1] $vcp_y
 hbus -1.855 [cx mcmd 1] $vcp_y
 via2 -1.855 $vcp_y
-trunk -1.855 -8 $vcp_y
+trunk -1.855 $feed_y $vcp_y
 
 # MILLER CAPACITORS AND NULLING RESISTORS
 # The top plate (zp, zn) is reached in metal 4 from a via stack on the resistor's upper end.
@@ -391,7 +389,7 @@ pin inp m2 0 [pady pair top]
 pin inn m2 0 [pady pair bot]
 pin outp m3 -11.3 30.0
 pin outn m3 11.3 30.0
-pin cmc m2 -4.5 [pady mcm bot]
+pin cmc m2 -19.5 [pady mcm top]
 pin vbn m2 0 [pady mtail bot]
 pin vbcn m2 0 [pady mcsp top]
 pin vbp m2 0 [pady mfixp top]

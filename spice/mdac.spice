@@ -11,12 +11,4 @@ xarray vdda vssa vinp vinn vrefp vrefn vcm xp xn outp outn trim0 trim1 trim2 tri
 xamp vdda vssa xn xp outp outn cmc vbn vbcn vbp vbcp ota
 xcmfb vdda vssa outp outn cmc vcm vbn c1 c1b c2 c2b cmfb
 
-* WIRE LOADS
-* summing nodes are short and shielded
-cwxp xp vssa 5f
-cwxn xn vssa 5f
-* residue runs to the array, CMFB and sub-ADC
-cwop outp vssa 15f
-cwon outn vssa 15f
-cwcmc cmc vssa 5f
 .ends mdac

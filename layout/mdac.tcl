@@ -1,0 +1,234 @@
+# The array sits at the origin with its axis on x = 0, the amplifier on the same axis above it, and
+# the CMFB, mirrored, to the left of the amplifier. Coordinates are in um.
+
+set out build/layout/mdac.gds
+
+drc off
+snap internal
+gds unique yes
+foreach leaf {mdac_array ota cmfb} {gds read build/layout/$leaf.gds}
+cellname create mdac
+load mdac
+
+# DRAWING HELPERS
+proc grid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    square m2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.2
+    square m3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.25
+    square m4 $x $y 0.25
+    square via3 $x $y 0.16
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Metal4 drop from a wire down to a metal1 strip or a metal2 track
+proc drop {x y bottom} {
+    if {$bottom eq "m1"} {via1 $x $y}
+    via2 $x $y
+    via3 $x $y
+}
+
+proc pin {name layer x y} {
+    square $layer $x $y 0.1
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make
+}
+
+# PLACEMENT
+# The amplifier's lowest shapes sit 1.3 um above the array's n-well. The CMFB is mirrored so that its
+# outp half faces the amplifier.
+set ota_y 101.6
+set cmfb_x -63.65
+set cmfb_y [expr {$ota_y + 24.0}]
+box values 0 0 0 0
+getcell mdac_array child 0 0 parent 0 0
+getcell ota child 0 0 parent 0um ${ota_y}um
+getcell cmfb h child 0 0 parent ${cmfb_x}um ${cmfb_y}um
+
+# Leaf points in core coordinates. CMFB points are given in its unmirrored frame.
+proc amp {x y} {
+    global ota_y
+    list $x [expr {$ota_y + $y}]
+}
+proc cm {x y} {
+    global cmfb_x cmfb_y
+    list [expr {$cmfb_x - $x}] [expr {$cmfb_y + $y}]
+}
+
+# ARRAY LEVELS
+set vdda_y 96.0
+set vssa_y 66.1
+set vcm_y 55.0
+set sum_y 62.8
+set out_y 63.4
+
+# VSSA
+# The amplifier's rail drops on the axis to the array's substrate strip, between the summing nodes.
+lassign [amp 0 -1.4] x y
+drop $x $y m2
+vwire m4 0 $vssa_y $y 0.8
+drop 0 $vssa_y m1
+
+# The CMFB's substrate strip is extended on its outer side to a gap between the array's switch columns.
+lassign [cm 6.4 -2.6] x1 y
+lassign [cm 8.5 -2.6] x2
+hwire m1 $x1 $x2 $y 0.6
+lassign [cm 8.25 -2.6] x y
+drop $x $y m1
+vwire m4 $x $vssa_y $y 0.8
+drop $x $vssa_y m1
+
+# VDDA
+# The amplifier's deep n-well trunks continue on metal4 to the array's n-well strip.
+foreach sign {-1 1} {
+    set x [expr {$sign * 12.21}]
+    lassign [amp $x 12.0] x y
+    via3 $x $y
+    vwire m4 $x $vdda_y $y 0.8
+    drop $x $vdda_y m1
+}
+lassign [cm 6.4 7.6] x1 y
+lassign [cm 10.05 7.6] x2
+hwire m1 $x1 $x2 $y 0.6
+lassign [cm 9.8 7.6] x y
+drop $x $y m1
+vwire m4 $x $vdda_y $y 0.8
+drop $x $vdda_y m1
+
+# SUMMING NODES
+# Each half's x track is carried from its inner end towards the axis and rises on metal4 straight
+# into the input pair's gate bus, so neither summing node runs beside a clock track.
+# xp drives the inverting input (inn) for outp.
+foreach net {xp xn} sign {-1 1} gate_y {7.225 12.775} {
+    set x [expr {$sign * 3.0}]
+    hwire m2 $x [expr {$sign * 14.0}] $sum_y 0.3
+    drop $x $sum_y m2
+    lassign [amp $x $gate_y] x y
+    vwire m4 $x $sum_y $y 0.4
+    drop $x $y m2
+}
+
+# RESIDUE
+# Each output leaves its Miller capacitor's bottom-plate strip below the CMFB and drops onto the
+# array's out track at the same distance from the axis on both sides.
+set strip_x 43.17
+set drop_x 64.0
+foreach sign {-1 1} {
+    lassign [amp [expr {$sign * $strip_x}] 17.5] x y
+    hwire m4 $x [expr {$sign * $drop_x}] $y 0.5
+    vwire m4 [expr {$sign * $drop_x}] $out_y $y 0.5
+    drop [expr {$sign * $drop_x}] $out_y m2
+}
+
+# outp reaches its sense capacitor's lead under the refresh capacitor. outn crosses above the
+# amplifier and lands on its sense capacitor's top plate from above.
+lassign [amp -$strip_x 31.5] x y
+lassign [cm -5.0 7.5] xl
+hwire m4 $x $xl $y 0.5
+lassign [amp $strip_x 39.3] x y1
+lassign [amp $strip_x 41.0] x y2
+vwire m4 $x $y1 $y2 0.5
+lassign [cm 5.0 15.5] xl yl
+hwire m4 $x $xl $y2 0.5
+vwire m4 $xl $yl $y2 0.5
+
+# CMC AND VBN
+# Both run on metal3 down the gap between the amplifier and the CMFB and enter the amplifier
+# under its Miller capacitor.
+set cmc_x -45.0
+set vbn_x -45.8
+lassign [amp -19.5 1.775] x y1
+lassign [cm -1.1 0.9] xc y2
+hwire m2 $x $cmc_x $y1 0.3
+via2 $cmc_x $y1
+vwire m3 $cmc_x $y1 $y2 0.4
+via2 $cmc_x $y2
+hwire m2 $cmc_x $xc $y2 0.3
+
+lassign [amp -5.655 -2.775] x y1
+lassign [cm -6.4 2.1] xc y2
+hwire m2 $x $vbn_x $y1 0.3
+via2 $vbn_x $y1
+vwire m3 $vbn_x $y1 $y2 0.4
+via2 $vbn_x $y2
+hwire m2 $vbn_x $xc $y2 0.3
+
+# VCM
+# The array's vcm track is carried past its outer end and up the array's edge to the CMFB's track.
+set edge_x -97.6
+lassign [cm 6.4 3.9] xc y
+hwire m2 -93.75 $edge_x $vcm_y 0.3
+via2 $edge_x $vcm_y
+vwire m3 $edge_x $vcm_y $y 0.4
+via2 $edge_x $y
+hwire m2 $edge_x $xc $y 0.3
+
+# PORTS
+# Every port is labelled on the leaf pin that carries it.
+set array_pins {
+    vdda m1 0.0 96.0  vssa m1 0.0 66.1
+    vinp m2 -57.68 64.0  vinn m2 45.3 64.0  vrefp m2 -53.62 64.6  vrefn m2 -55.88 65.2
+    vcm m2 -93.4 55.0  outp m2 -71.6 63.4  outn m2 49.16 63.4
+}
+set amp_pins {vbn -2.775 vbcn 1.775 vbp 30.02 vbcp 28.52}
+set trim_pins {
+    trim0 -22.57 83.25  trim1 -27.69 84.45  trim2 -32.41 85.65  trim3 -37.13 86.85
+    trim4 -41.85 88.05
+}
+set cmfb_pins {c1 -1.1 c1b 6.3 c2 -1.7 c2b 6.9}
+set phase_pins {
+    p1a -9.21 72.45  p1ab -9.91 73.05  p2a -77.99 73.65  p2ab -78.69 74.25
+    p1d -83.77 76.05  p1db -84.47 76.65  ptd -80.55 74.85  ptdb -81.25 75.45
+    pta -17.15 82.05  ptab -17.85 82.65  pcv -72.65 77.25  pcvb -73.35 77.85
+    dacp 56.68 80.85  dacpb -54.49 81.45  dacn -56.28 79.65  dacnb 54.41 80.25
+    dacz -51.19 78.45  daczb -52.15 79.05
+}
+foreach {name layer x y} $array_pins {pin $name $layer $x $y}
+foreach {name y} $amp_pins {
+    lassign [amp 0 $y] x y
+    pin $name m2 $x $y
+}
+foreach {name x y} $trim_pins {pin $name m2 $x $y}
+foreach {name y} $cmfb_pins {
+    lassign [cm 0 $y] x y
+    pin $name m2 $x $y
+}
+foreach {name x y} $phase_pins {pin $name m2 $x $y}
+
+# OUTPUT
+select top cell
+property generated_by "layout/mdac.tcl in Magic batch mode"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt

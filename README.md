@@ -64,12 +64,13 @@ doc/crossings.md (`make crossings`); every block meets its rows there.
 
 ## Layout
 
-![Drawn leaves of the MDAC core: ota, cmfb and mdac_array](doc/core_layout.png)
+![Drawn leaves of the MDAC core (ota, cmfb, mdac_array) and the core mdac](doc/core_layout.png)
 
-ota (87 × 54 um), cmfb (34 × 19 um) and mdac_array (194 × 97 um) are each drawn by a Magic Tcl
-script in layout/ and pass DRC in Magic and KLayout and LVS (`signoff run signoff/mdac.toml`). The
-placement of the three into the core is not drawn yet. doc/layout.md describes the floorplans and
-their matching; the picture is made by `make layout-png` from the built GDS.
+ota (87 × 47 um), cmfb (34 × 19 um) and mdac_array (194 × 97 um) are each drawn by a Magic Tcl
+script in layout/, and layout/mdac.tcl places them as the core mdac (194.8 × 144.8 um). All four
+pass DRC in Magic and KLayout and LVS (`signoff run signoff/mdac.toml --only drc,lvs`).
+doc/layout.md describes the floorplans and their matching; the picture is made by
+`make layout-png` from the built GDS.
 
 ## Commands
 

@@ -1,17 +1,40 @@
 # Layout of the MDAC core
 
-The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that places and wires its own devices from the kit's generators (`make layouts` builds them under build/layout/). The amplifier, the common-mode feedback and the capacitor array are drawn; the script that places the three (mdac.tcl) is not written yet and stands on signoff/pending. `signoff run signoff/mdac.toml` checks DRC in Magic and KLayout and LVS for every drawn leaf.
+The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that places and wires its own devices from the kit's generators (`make layouts` builds them under build/layout/). The amplifier, the common-mode feedback and the capacitor array are drawn, and layout/mdac.tcl places the three built leaves as the core `mdac`. `signoff run signoff/mdac.toml` checks DRC in Magic and KLayout and LVS for every drawn leaf and for the core.
+
+## Core
+
+The core measures 194.8 × 144.8 um (mdac.area_um2 = 28199 from `signoff run signoff/mdac.toml --only drc,lvs,pex`), inside the 200 × 150 um that the architecture allows. layout/mdac.tcl reads the three leaves' GDS from build/layout, places them and wires them with rectangles in the top cell. The array and the amplifier share one axis (x = 0), and their p halves lie at x < 0.
+
+| Leaf | Origin (um) | Extent (um) |
+|---|---|---|
+| mdac_array | (0, 0) | x -96.95 to 96.95, y 0 to 96.6 |
+| ota | (0, 101.6) | x -43.4 to 43.4, y 97.9 to 144.8 |
+| cmfb, mirrored | (-63.65, 125.6) | x -80.9 to -46.4, y 122.6 to 142.0 |
+
+The amplifier's NMOS row faces the array's PMOS row and n-well strip, and the amplifier's lowest shapes sit 1.3 um above that n-well. The CMFB is mirrored so that its outp half faces the amplifier.
+
+The wiring is drawn as follows:
+
+- **Summing nodes.** Each half's x track is carried on metal2 from its inner end to 3 um from the axis, and rises on metal4 straight into the input pair's gate bus (xp to inn, xn to inp). The two risers run over the array's trim inverters and gate channel, which they cross at right angles two metal levels up, and never run beside a clock or DAC control track. Between them the amplifier's vssa drops on the axis to the array's substrate strip, which shields one from the other.
+- **Residue.** Each output leaves its Miller capacitor's bottom-plate strip at the amplifier's side on metal4, runs out below the CMFB and drops onto the array's out track 64 um from the axis, on both sides alike. outp reaches the CMFB's sense capacitor at the near side. outn crosses above the amplifier to the far sense capacitor, which is the one asymmetric path of the core (about 8 fF more on outn than on outp).
+- **cmc and vbn** run on metal3 down the 3 um gap between the amplifier and the CMFB, and enter the amplifier under its Miller capacitor.
+- **vcm** is carried from the outer end of the array's vcm track up the array's left edge to the CMFB.
+- **Supplies.** The amplifier's deep n-well trunks (vdda) continue on metal4 to the array's n-well strip, and the CMFB's two tap strips reach the array's strips on metal4 beside it.
+
+Every port of `mdac` is labelled in the top cell on the leaf pin that carries it. The array's ports stay where the array puts them, so a change inside the array must keep its outline and pin positions.
+
+Wiring capacitance added by the core, from `signoff extract signoff/mdac.toml mdac` against each leaf extracted alone, is about 6 fF on xp, 7 fF on xn, 9 fF on outp, 17 fF on outn and 9 fF on cmc (the schematic's former estimates were 5, 5, 15, 15 and 5 fF). On the extracted core, with the bias, clock generator and sub-ADC still schematic, mdac_settle gives settle_ns = 37.1 at tt, 61.1 at ss, 25.0 at ff and 31.0 at ff_1v62 against 100 ns (`signoff sim signoff/mdac.toml mdac_settle --corner CORNER`).
 
 ## Amplifier
 
-The amplifier is drawn by layout/ota.tcl, which Magic runs in batch (`make layouts`). Every transistor, resistor and capacitor is a kit device cell (sky130::*_draw through `magic::gencell_makecell`) with its own guard ring. The wiring is drawn as rectangles in the top cell, which runs horizontal buses on metal 2 and vertical trunks on metal 3. The cell measures 87 × 54 um (4707 um², ota.area_um2 from `signoff run signoff/mdac.toml`).
+The amplifier is drawn by layout/ota.tcl, which Magic runs in batch (`make layouts`). Every transistor, resistor and capacitor is a kit device cell (sky130::*_draw through `magic::gencell_makecell`) with its own guard ring. The wiring is drawn as rectangles in the top cell, which runs horizontal buses on metal 2 and vertical trunks on metal 3. The cell measures 86.9 × 46.9 um (4073 um², ota.area_um2 from `signoff run signoff/mdac.toml --only drc,lvs`).
 
 The p half lies at x < 0 and the n half is its mirror image about x = 0. The rows, from the bottom, are:
 
 | Row | Devices |
 |---|---|
-| bias and CM | MNcm, MNlb |
-| NMOS | MNdr, cascode and sink in one shared diffusion (MNcas, MNsink), MNtail |
+| NMOS | MNdr, cascode and sink in one shared diffusion (MNcas, MNsink), MNtail, with MNcm and MNlb at the ends |
 | deep n-well | MNinp and MNinn in one row of 26 fingers, with an n-tap ring on vdda and a p-tap ring on tail |
 | PMOS loads | MPcas, MPfix, MPctl for both halves |
 | second stage | MPld, MPlb, MPcmd |
