@@ -51,13 +51,15 @@ xarray vdda vssa vinp vinn vrefp vrefn vcm xp xn outp outn trim0 trim1 trim2 tri
 + p1a p1ab p2a p2ab p1d p1db ptd ptdb pta ptab pcv pcvb dacp dacpb dacn dacnb dacz daczb mdac_array
 
 * VIRTUAL GROUNDS, ideal integrators with 1 pF of feedback on xp and xn
+* A gain of 1e6 leaves 2.3 ppm of each charge on the summing node. With 1e8 the operating
+* point of the extracted array did not converge, because its wiring capacitors reorder the pivots.
 * A 1 mS conductance across each feedback capacitor until 10 ns gives the operating point and
 * takes up the charge of the bridge reset, so the readings start from a held summing node.
 vrelease release 0 pwl(0 1 10n 1 11n 0)
-eintp qp vcm vcm xp 1e8
+eintp qp vcm vcm xp 1e6
 cfp qp xp 1p
 bresetp qp xp i = 1e-3*v(release)*v(qp,xp)
-eintn qn vcm vcm xn 1e8
+eintn qn vcm vcm xn 1e6
 cfn qn xn 1p
 bresetn qn xn i = 1e-3*v(release)*v(qn,xn)
 
