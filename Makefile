@@ -4,12 +4,12 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bias ota cmfb mdac_array comp subadc_front clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-DRAWN := ota cmfb mdac_array mdac
+DRAWN := bias ota cmfb mdac_array mdac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.2
 
-.PHONY: all build netlists layouts layout-png convert check test signoff-run logic-check clean amp-offset cmc-start crossings
+.PHONY: all build netlists layouts layout-png convert check test signoff-run logic-check clean amp-offset cmc-start crossings subadc-load
 
 all: build convert
 
@@ -137,6 +137,12 @@ cmc-start: build
 	    echo "$$row"; \
 	  done; } > build/cmc_start.md
 	mv build/cmc_start.md doc/cmc_start.md
+
+# charge the sub-ADC takes from the residue and input nets, which benches/core_settle.sp puts in its place
+subadc-load: build
+	@mkdir -p build/scratch
+	@printf 'include = "signoff/adc10.toml"\n\n[[bench]]\nname = "subadc_load"\ndeck = "benches/subadc_load.sp"\npost = "python3 -m adc10.oplog"\n' > build/scratch/subadc_load.toml
+	signoff sim build/scratch/subadc_load.toml subadc_load --corner tt --out build/subadc_load
 
 # CROSSINGS
 # Each block's shortest bench once at three corners that the lock does not hold, outside CI. The

@@ -26,11 +26,14 @@ the ten digits into the 10-bit code.
 
 ## Results
 
-The amplifier (ota) and the common-mode feedback (cmfb) are drawn, and every row of
+The bias, the amplifier (ota) and the common-mode feedback (cmfb) are drawn, and every row of
 signoff/adc10.toml simulates their extracted netlists; the capacitor array is drawn and checked in
 signoff/mdac.toml but stays schematic in the converter rows (see signoff/pending). Every figure comes
 from the whole run `signoff run signoff/adc10.toml` in a clean-clone `.ci/run` whose circuits, logic
-and benches are those of this revision (bench and corner named in the row).
+and benches are those of this revision (bench and corner named in the row), except that the run was
+made before the bias had its layout key. On the extracted bias, bias_startup reads 0 us at tt and
+0.200 us at ss (`signoff sim signoff/adc10.toml bias_startup --corner tt`, and `--corner ss`); the
+other rows are not rerun on it yet.
 
 | Row | Limit | tt | ss | ff | ff_1v62 | Bench |
 |---|---|---|---|---|---|---|
@@ -52,9 +55,10 @@ and benches are those of this revision (bench and corner named in the row).
 comp_offset's nominal corners are 2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62
 (`signoff sim` of the same bench). main_typical reads codes 128, 544 and 927 for -0.6, 0.05 and 0.65 V
 (ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the vrefp and vrefn pins draw at most 0.38 uA
-DC and vcm at most 0.05 uA. On the extracted ota, cmfb and mdac_array together, core_settle in
-signoff/mdac.toml reads 37.3, 61.5, 25.0 and 31.1 ns at tt, ss, ff and ff_1v62 (`signoff run
-signoff/mdac.toml --only spec`). Still open: model_agreement and dnl_trimmed (no model yet), the
+DC and vcm at most 0.05 uA. On the extracted bias, ota, cmfb and mdac_array alone, with ideal phases
+and the sub-ADC's load as capacitors (benches/core_settle.sp), core_settle in signoff/mdac.toml reads
+37.5, 63.7, 25.9 and 31.4 ns at tt, ss, ff and ff_1v62 (`signoff run signoff/mdac.toml --only
+pex,spec -v`). Still open: model_agreement and dnl_trimmed (no model yet), the
 logic's flow rows, and the rest of signoff/pending.
 
 Between neighbouring trim codes C1 moves by 0.047% to 0.061% at tt (0.048% in the bridged bits,
@@ -66,11 +70,11 @@ doc/crossings.md (`make crossings`); every block meets its rows there.
 
 ![Drawn leaves of the MDAC core (ota, cmfb, mdac_array) and the core mdac](doc/core_layout.png)
 
-ota (87 × 47 um), cmfb (34 × 19 um) and mdac_array (194 × 97 um) are each drawn by a Magic Tcl
-script in layout/, and layout/mdac.tcl places them as the core mdac (194.8 × 144.8 um). All four
-pass DRC in Magic and KLayout and LVS (`signoff run signoff/mdac.toml --only drc,lvs`).
-doc/layout.md describes the floorplans and their matching; the picture is made by
-`make layout-png` from the built GDS.
+bias (78 × 24 um), ota (87 × 47 um), cmfb (34 × 19 um) and mdac_array (194 × 97 um) are each
+drawn by a Magic Tcl script in layout/, and layout/mdac.tcl places ota, cmfb and mdac_array as the
+core mdac (194.8 × 144.8 um). All five pass DRC in Magic and KLayout and LVS (`signoff run
+signoff/mdac.toml` and `signoff run signoff/core.toml`). doc/layout.md describes the floorplans and
+their matching; the picture is made by `make layout-png` from the built GDS.
 
 ## Commands
 
@@ -82,7 +86,8 @@ make check    # the test command: unit tests, then signoff run on every configur
 `make check` is what CI runs (`.ci/run`). Other targets: `make test` (unit tests alone),
 `make -f logic.mk logic-sim` (the logic's Icarus bench), `make layouts` (the drawn leaves under
 build/layout/), `make crossings` (block benches at the crossing corners, outside CI, written to
-doc/crossings.md).
+doc/crossings.md), `make subadc-load` (the sub-ADC's load on the residue and input nets, which
+benches/core_settle.sp puts in its place).
 
 ## What it needs
 
@@ -120,6 +125,7 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | ota_stb | 4 s | 1 min |
 | switch_pole | 5 s | 1 min |
 | mdac_settle | about 1 min (largest of the four corners in the whole run) | 1 min |
+| mdac_settle of signoff/mdac.toml (benches/core_settle.sp) | 44 s | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
 | trim_steps | 40 s (32 codes) | 1 min |
 | adc_dc | about 4.4 min an input | 2 min an input (missed) |

@@ -61,3 +61,4 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Port labels on vias.** Labels placed at the first connection of a track were moved by Magic from metal2 to via2. Every track now runs 1 um past its last connection, and its label sits there on plain metal2.
 - **Extracted array moves the interstage gain (open).** With the array's layout key in signoff/adc10.toml, `signoff sim signoff/adc10.toml adc_dc --corner tt` read codes 14, 519 and 1009 for -0.781, 0.012 and 0.779 V (1.84, 0.68 and 1.56 LSB) at trim code 16, against 0.76 LSB worst on the schematic. The extraction adds about 48 fF from each summing node to the C1 bottom plates, 47 fF to the C2 bottom plates and 16 fF to vcm. The converter rows keep the array's schematic until the trim code is searched on the extracted array. mdac_settle on the extracted core also holds the output at -0.776 V in place of -0.803 V before the step, which is not traced yet.
 - **Trim-step bench on the extracted array (open).** The operating point of trim_steps fails over to a transient one with the extracted array, so the bench is not run on it yet.
+- **Bias n-well notches (nwell.2a, and hvi.5 in Magic).** The common n-well of the bias PMOS row was first drawn to the 7.84 um height of a 6/1 um device cell with gate contacts on one side only. With contacts on both sides the cell's own well is 8.19 um tall, so the device wells stood 0.175 um out of the common one at both ends, and the 0.4 um gaps between neighbours gave four notches in KLayout and Magic (`signoff run signoff/mdac.toml --only drc,lvs,pex`). The common n-well now spans 8.7 to 16.94 um and covers every device well.

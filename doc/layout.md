@@ -1,10 +1,10 @@
 # Layout of the MDAC core
 
-The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that places and wires its own devices from the kit's generators (`make layouts` builds them under build/layout/). The amplifier, the common-mode feedback and the capacitor array are drawn, and layout/mdac.tcl places the three built leaves as the core `mdac`. `signoff run signoff/mdac.toml` checks DRC in Magic and KLayout and LVS for every drawn leaf and for the core.
+The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that places and wires its own devices from the kit's generators (`make layouts` builds them under build/layout/). The bias, the amplifier, the common-mode feedback and the capacitor array are drawn, and layout/mdac.tcl places the last three as the core `mdac`. `signoff run signoff/mdac.toml` checks DRC in Magic and KLayout and LVS for every drawn leaf, and `signoff run signoff/core.toml` for the placed core.
 
 ## Core
 
-The core measures 194.8 × 144.8 um (mdac.area_um2 = 28199 from `signoff run signoff/mdac.toml --only drc,lvs,pex`), inside the 200 × 150 um that the architecture allows. layout/mdac.tcl reads the three leaves' GDS from build/layout, places them and wires them with rectangles in the top cell. The array and the amplifier share one axis (x = 0), and their p halves lie at x < 0.
+The core measures 194.8 × 144.8 um (mdac.area_um2 = 28199 from `signoff run signoff/core.toml --only drc,lvs,pex`), inside the 200 × 150 um that the architecture allows. layout/mdac.tcl reads the three leaves' GDS from build/layout, places them and wires them with rectangles in the top cell. The array and the amplifier share one axis (x = 0), and their p halves lie at x < 0.
 
 | Leaf | Origin (um) | Extent (um) |
 |---|---|---|
@@ -24,7 +24,28 @@ The wiring is drawn as follows:
 
 Every port of `mdac` is labelled in the top cell on the leaf pin that carries it. The array's ports stay where the array puts them, so a change inside the array must keep its outline and pin positions.
 
-Wiring capacitance added by the core, from `signoff extract signoff/mdac.toml mdac` against each leaf extracted alone, is about 6 fF on xp, 7 fF on xn, 9 fF on outp, 17 fF on outn and 9 fF on cmc (the schematic's former estimates were 5, 5, 15, 15 and 5 fF). On the extracted core, with the bias, clock generator and sub-ADC still schematic, mdac_settle gives settle_ns = 37.1 at tt, 61.1 at ss, 25.0 at ff and 31.0 at ff_1v62 against 100 ns (`signoff sim signoff/mdac.toml mdac_settle --corner CORNER`).
+Wiring capacitance added by the core, from `signoff extract signoff/mdac.toml mdac` against each leaf extracted alone, is about 6 fF on xp, 7 fF on xn, 9 fF on outp, 17 fF on outn and 9 fF on cmc (the schematic's former estimates were 5, 5, 15, 15 and 5 fF). On the extracted core, with the bias, clock generator and sub-ADC still schematic, mdac_settle gives settle_ns = 37.1 at tt, 61.1 at ss, 25.0 at ff and 31.0 at ff_1v62 against 100 ns (`signoff sim` of the full mdac_settle bench with mdac listed as a drawn cell, before signoff/core.toml).
+
+## Bias
+
+The bias is drawn by layout/bias.tcl (`make build/layout/bias.gds`). Every transistor, the poly resistor and both MIM capacitors are kit device cells from `magic::gencell_makecell`, each transistor with its own guard ring. The wiring is drawn in the top cell. Metal1 buses run in channels between the rows, and metal2 stubs rise or drop to them from the contacts and gate pads. The cell measures 78.3 × 23.8 um (bias.area_um2 = 1859, bias.wiring_fF = 184 from `signoff run signoff/mdac.toml --only drc,lvs,pex`).
+
+From the bottom, the cell holds:
+
+| Band | Contents |
+|---|---|
+| R1 | on its side, with its upper guard ring side on the vssa rail |
+| source channel | nr bus and vssa rail |
+| NMOS row | MNS3, MNS2, MN1, MN2 (four fingers), MN4, MN3 |
+| lower channel | vbn, vbp, start, vbcp, vbcn from the NMOS drains and gates |
+| upper channel | vssa, start, vbn, vbp, vbcn, vbcp from the PMOS drains and gates |
+| PMOS row | MPS1, MP1, MP2, MP3, MP4 in one n-well |
+| vdda rail | sources and n-tap rings |
+| right of the rows | CDN, then CDP (22 × 22 um each) |
+
+The vbn mirrors (MN1, the four fingers of MN2, MN4) and the vbp mirrors (MP1, MP2, MP3) sit side by side in one orientation, with the drain on the right of every gate. Each net that both channels carry joins them on its own metal2 column right of the rows. The top plate of CDN (vbn) is reached on metal4 from a via stack on the vbn column, and the top plate of CDP (vdda) on metal4 over the top of CDN. Both bottom plates take a via2 in their contact strips, vssa from the rail and vbp on metal2 under CDN. Every metal3 landing keeps at least 1.2 um from the bottom plates.
+
+The inner nets nr and start are labelled, so bias_startup probes them on the extracted cell too. With the layout key in signoff/adc10.toml, `signoff sim signoff/adc10.toml bias_startup` reads 0 us at tt and 0.200 us at ss (0 us and 0.135 us on the schematic, limit 5 us). v(nr) settles at 90.9 mV at tt and 66.0 mV at ss against 91.3 mV and 68.4 mV on the schematic. Most of that 3.4% at ss comes from MN2, which the extraction gives as four single-finger devices where the schematic has one device with nf = 4. The schematic's ss run of `signoff sim signoff/adc10.toml bias_startup --corner ss --schematic`, rerun in ngspice with MN2 written as four such devices, reads 66.3 mV.
 
 ## Amplifier
 
