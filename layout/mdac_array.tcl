@@ -114,14 +114,25 @@ vwire m1 -$ring_x $ring_lo $ring_hi 0.3
 vwire m1 $ring_x $ring_lo $ring_hi 0.3
 
 # SWITCH BAND LEVELS
-set sd_tracks {vcm top bot1 bot2 bridge bridgec tb0 tb1 tb2 tb3 tb4 c3a c3b x out vin vrefp vrefn}
+# Nets that share a slot have spans that do not overlap. The shield and screen slots carry vcm.
+set sd_tracks {vcm top screen bridge bridgec shield bot2 tb3 tb1 tb4 tb0 {tb2 c3a} {bot1 c3b}
+    x out vin vrefp vrefn}
 set gate_tracks {p1a p1ab p2a p2ab ptd ptdb p1d p1db pcv pcvb dacz daczb dacn dacnb dacp dacpb
     pta ptab trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b}
 set pitch 0.6
 set sd_y0 55.0
 set i 0
-foreach name $sd_tracks {
-    set track($name) [expr {$sd_y0 + $i * $pitch}]
+set shield_y {}
+set shield_kind {}
+foreach slot $sd_tracks {
+    foreach name $slot {
+        if {$name in {shield screen}} {
+            lappend shield_y [expr {$sd_y0 + $i * $pitch}]
+            lappend shield_kind $name
+        } else {
+            set track($name) [expr {$sd_y0 + $i * $pitch}]
+        }
+    }
     incr i
 }
 set ptap_y [expr {$sd_y0 + [llength $sd_tracks] * $pitch + 0.3}]
@@ -171,7 +182,9 @@ foreach side {p n} s {-1 1} {
     vwire m4 $xtop [lindex $row_y 1] [lindex $row_y 2] 0.6
     lappend landings [list top $side $xtop [lindex $row_y 2] 0.6]
 
-    set xr [expr {$s * 38.0}]
+    # C1 rises onto the vertical of its input switch, clear of the trim columns
+    set xr [expr {$side eq "p" ? -44.1 : 44.52}]
+    hwire m3 [lindex $lines1 3] $xr $bar1_y 0.4
     via3 $xr $bar1_y
     lappend landings [list bot1 $side $xr $bar1_y 0.4]
     set xr [expr {$s * 12.0}]
@@ -240,10 +253,12 @@ foreach side {p n} s {-1 1} {
         via3 [expr {$s * $x_bridge}] [expr {$y + $trim_via}]
 
         if {$y == $trim_y} {
-            hwire m4 [expr {$s * $x_bridge}] [expr {$s * [dict get $first tb3]}] $y 0.6
-            set xtop [expr {([dict get $last tb4] + [dict get $first tb3]) / 2.0}]
-            vwire m4 [expr {$s * $xtop}] $y [expr {$y + 1.0}] 0.4
-            lappend landings [list top $side [expr {$s * $xtop}] $y 0.4]
+            # no riser of its own: the top plate runs on to the copy's top riser at the edge
+            hwire m4 [expr {$s * $x_bridge}] [expr {$s * [dict get $edge top]}] $y 0.6
+
+            # vcm riser between the bit 3 and top-plate risers
+            set xs [expr {$s * ([dict get $first tb3] + [dict get $edge top]) / 2.0}]
+            lappend landings [list vcm $side $xs [expr {$y + 0.9}] 0.4]
             foreach {name count} $groups {
                 set xu [expr {$s * [dict get $first $name]}]
                 if {$name ne "bridge"} {via3 $xu [expr {$y + $trim_via}]}
@@ -408,12 +423,13 @@ proc collides {side x name} {
 }
 
 # Draws one column: NMOS below, PMOS above, nets a (even contacts) and b (odd contacts).
-# Net a "rail" ties contact 0 to the supply rails, for the trim inverters.
-proc column {side x nspec pspec neta netb} {
-    global nrow_y prow_y track ptap_y ntap_y
+# Net a "rail" ties contact 0 to the supply rails, for the trim inverters. A mirrored column
+# counts its contacts from the right and puts net a on the right vertical.
+proc column {side x nspec pspec neta netb {mirror 0}} {
+    global nrow_y prow_y track ptap_y ntap_y vcm_verticals
     lassign [column_shape $nspec $pspec] left right shift
-    set xa [expr {$x + $left + 0.2}]
-    set xb [expr {$x + $right - 0.2}]
+    set xa [expr {$mirror ? $x + $right - 0.2 : $x + $left + 0.2}]
+    set xb [expr {$mirror ? $x + $left + 0.2 : $x + $right - 0.2}]
     foreach which {a b} {
         set top($which) -1e9
         set bottom($which) 1e9
@@ -443,7 +459,7 @@ proc column {side x nspec pspec neta netb} {
         }
         for {set i 0} {$i <= $nf} {incr i} {
             set cx [expr {$xd + [contact_x $spec $i]}]
-            set which [expr {$i % 2 ? "b" : "a"}]
+            set which [expr {($mirror ? $nf - $i : $i) % 2 ? "b" : "a"}]
             if {$which eq "a" && $neta eq "rail"} {
                 set xr [expr {$xd - 0.75}]
                 hwire m1 $cx $xr $y 0.23
@@ -469,6 +485,7 @@ proc column {side x nspec pspec neta netb} {
         set y2 [expr {max($track($name), $top($which))}]
         vwire m3 $xv $y1 $y2 0.4
         via2 $xv $track($name)
+        if {$name eq "vcm"} {lappend vcm_verticals [list $side $xv]}
         if {$name in {trim0b trim1b trim2b trim3b trim4b}} {
             reach $name $xv
         } else {
@@ -517,10 +534,17 @@ foreach k {0 1 2 3 4} {
 }
 
 # SWITCH COLUMNS
+# Distance of each column's inner edge from the axis. The positions are fixed, because layout/mdac.tcl
+# lands on the port tracks at their present ends and drops between the columns.
+set column_at(p) {7.8 10.38 13.6 15.96 18.32 20.68 23.04 25.8 28.16 30.52 32.88 35.24 37.6 39.96
+    42.32 44.9 48.76 52.62 54.88 56.68 59.26 68.24 70.6 74.22 76.58 79.36 81.72}
+set column_at(n) {7.8 10.38 13.6 15.96 18.32 20.68 24.44 26.8 29.16 31.52 33.88 37.24 39.6 41.96
+    44.32 46.9 50.76 54.62 56.88 58.68 61.26 70.24 72.6 75.82 78.18 80.76 83.12}
 set band_edge 0.0
+set vcm_verticals {}
+set clashes {}
 foreach side {p n} s {-1 1} {
-    set distance [expr {2 * $inverter_pitch + 1.6}]
-    foreach column $columns {
+    foreach column $columns distance $column_at($side) {
         lassign $column neta netb nspec pspec
         foreach var {nspec pspec} {
             set spec [set $var]
@@ -532,17 +556,24 @@ foreach side {p n} s {-1 1} {
             set $var [lreplace $spec 4 4 $gate]
         }
         lassign [column_shape $nspec $pspec] left right shift
-        while 1 {
-            if {$s < 0} {set x [expr {-$distance - $right}]} else {set x [expr {$distance - $left}]}
-            if {![collides $side [expr {$x + $left + 0.2}] $neta] &&
-                ![collides $side [expr {$x + $right - 0.2}] $netb]} break
-            set distance [expr {$distance + 0.2}]
+        if {$s < 0} {set x [expr {-$distance - $right}]} else {set x [expr {$distance - $left}]}
+
+        # Net a takes the outer vertical on both halves where the landings allow it, so that
+        # the summing node meets the same neighbours on each half.
+        set xl [expr {$x + $left + 0.2}]
+        set xr [expr {$x + $right - 0.2}]
+        set mirror [expr {$s > 0 && ![collides $side $xr $neta] && ![collides $side $xl $netb]}]
+        if {!$mirror && ([collides $side $xl $neta] || [collides $side $xr $netb])} {
+            lappend clashes "$side $neta $netb"
         }
-        column $side $x $nspec $pspec $neta $netb
-        set distance [expr {$distance + $right - $left + 0.6}]
+        column $side $x $nspec $pspec $neta $netb $mirror
+        if {[string match tb* $neta]} {
+            lappend trim_columns($side) [expr {$x + $left}] [expr {$x + $right}]
+        }
+        set band_edge [expr {max($band_edge, $distance + $right - $left + 0.6)}]
     }
-    set band_edge [expr {max($band_edge, $distance)}]
 }
+if {[llength $clashes]} {error "columns meet riser landings: [join $clashes {, }]"}
 
 # RISERS
 # Every riser reaches its source/drain track on metal4, so it never meets a switch vertical.
@@ -555,9 +586,57 @@ foreach landing $landings {
 }
 
 # TRACKS
+# The C1 bottom-plate track runs on beside the summing node up to the C3 columns, so that no trim
+# line faces x there.
+foreach side {p n} s {-1 1} {reach "bot1 $side" [expr {$s * 75.7}]}
+
+# Under the trim switches the summing node drops to metal1, so the trim verticals on metal3 do not
+# cross it directly. A crossing there adds about 0.1 fF to a bit, a fifth of the finest step.
+foreach side {p n} {
+    set edges [lsort -real $trim_columns($side)]
+    set jog($side) [list [expr {[lindex $edges 0] - 0.3}] [expr {[lindex $edges end] + 0.3}]]
+}
 dict for {key span} $spans {
     lassign $span lo hi
-    hwire m2 [expr {$lo - 1.0}] [expr {$hi + 1.0}] $track([lindex $key 0]) 0.3
+    set lo [expr {$lo - 1.0}]
+    set hi [expr {$hi + 1.0}]
+    set y $track([lindex $key 0])
+    if {[lindex $key 0] ne "x"} {
+        hwire m2 $lo $hi $y 0.3
+        continue
+    }
+    lassign $jog([lindex $key 1]) j1 j2
+    hwire m2 $lo $j1 $y 0.3
+    hwire m2 $j2 $hi $y 0.3
+    hwire m1 $j1 $j2 $y 0.3
+    via1 $j1 $y
+    via1 $j2 $y
+}
+
+# Shields on vcm, over the floating bridge nodes and the top plate, tied at every vcm vertical.
+# The screen between the top plate and the bridge node stops short of the axis. Beyond it the bridge
+# track faces the top plate, which makes up for the wiring load on the bridge node.
+set screen_end 50.0
+foreach side {p n} s {-1 1} {
+    set lo 1e9
+    set hi -1e9
+    foreach name {top bridge bridgec} {
+        lassign [dict get $spans "$name $side"] a b
+        set lo [expr {min($lo, $a)}]
+        set hi [expr {max($hi, $b)}]
+    }
+    foreach y $shield_y kind $shield_kind {
+        set a [expr {$lo - 1.0}]
+        set b [expr {$hi + 1.0}]
+        if {$kind eq "screen"} {
+            if {$s < 0} {set b [expr {-$screen_end}]} else {set a $screen_end}
+        }
+        hwire m2 $a $b $y 0.3
+        foreach vertical $vcm_verticals {
+            lassign $vertical vside xv
+            if {$vside eq $side && $xv > $a + 0.2 && $xv < $b - 0.2} {via2 $xv $y}
+        }
+    }
 }
 
 # BODY TIES
@@ -582,10 +661,17 @@ pin vssa metal1 0 $ptap_y
 foreach name {vcm vrefp vrefn} {
     pin $name metal2 [expr {[lindex [dict get $spans $name] 0] - 0.8}] $track($name)
 }
+
+# The n half's tracks reach further in since its columns are mirrored. The labels stay where
+# layout/mdac.tcl expects them.
+set channel_pins {vinp -57.68 vinn 45.3 xp -82.72 xn 12.0 outp -71.6 outn 49.16}
 foreach name {vin x out} {
     foreach side {p n} {
         set port [net $name $side]
-        pin $port metal2 [expr {[lindex [dict get $spans "$name $side"] 0] - 0.8}] $track($name)
+        set xp [dict get $channel_pins $port]
+        lassign [dict get $spans "$name $side"] lo hi
+        if {$xp < $lo - 0.85 || $xp > $hi + 0.85} {error "port $port at $xp is off its track"}
+        pin $port metal2 $xp $track($name)
     }
 }
 foreach name {trim0 trim1 trim2 trim3 trim4 p1a p1ab p2a p2ab p1d p1db ptd ptdb pta ptab pcv pcvb
