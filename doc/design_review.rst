@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, who worked concrete
 cases through it and kept only faults they could show. Each row gives the failing case, its severity,
 the fix now in the design or the reason for none, and the test or run that covers it. A later reading
-of the plan added the rows S1 and S2, and a reading of the first cut the rows T1 and T2.
+of the plan added the rows S1 and S2, and a reading of the first cut the rows T1 to T3.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,24 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
      - A bench of its own measures C1 against C2 at all 32 codes on both sides.
      - trim_steps and its row trim_monotonic at every corner: the least step is 0.041% (ff_1v62) and
        the largest 0.067% (ss).
+   * - T3
+     - The C3 feedback switch (XMNc3xp and XMPc3xp, and their copies on the n side) closes in the hold
+       phase between C3's plate and the summing node, so it sits inside the hold loop, whose crossover
+       is about twice that of the amplification phase. It has the sizes of the top-plate switch, and by
+       hand its pole lay only about 3.8 times above the hold crossover at ss. amp_pm_hold includes its
+       lag but does not show it.
+     - medium
+     - The switch was measured in the frozen hold phase with every load in place, and its sizes stay.
+       Its resistance is 521 Ω at tt, 1926 Ω at ss, 318 Ω at ff and 686 Ω at ff_1v62. In the loop it
+       drives the summing node (262 to 285 fF) in series with C3 and its plate (907 to 1163 fF), which
+       is 212 to 218 fF, so its pole lies at 1401, 387, 2306 and 1095 MHz. The estimate by hand took
+       the summing node alone and the schematic amplifier's crossover. At the hold crossover the switch
+       costs 4.1, 10.4, 3.3 and 4.8°. The switch from C3's other plate to the output has the same
+       sizes and is on in both phases, so it is in series in the same path and costs 5.0, 11.7, 3.9
+       and 5.8° more. Both lags are inside the hold margins of ota_stb (87.0° differential at ss). At
+       ss the ratio would fall to 3 only at about 3.5 kΩ.
+     - switch_pole_hold and its row hold_switch_pole (at least 3) at every corner, ``signoff sim
+       signoff/adc10.toml switch_pole_hold --corner C`` on the extracted ota and cmfb and the array's
+       schematic: hold crossover 102.0, 71.4, 131.6 and 92.4 MHz and ratio 13.7, 5.42, 17.5 and 11.8
+       at tt, ss, ff and ff_1v62. The crossover matches the "hold dm" line of ``signoff sim
+       signoff/adc10.toml ota_stb --corner C`` within 0.05% at every corner.

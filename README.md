@@ -124,6 +124,7 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | ota_dc | 13 s | 1 min |
 | ota_stb | 4 s | 1 min |
 | switch_pole | 5 s | 1 min |
+| switch_pole_hold | 8 s | 1 min |
 | mdac_settle | about 1 min (largest of the four corners in the whole run) | 1 min |
 | mdac_settle of signoff/mdac.toml (benches/core_settle.sp) | 44 s | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |

@@ -43,6 +43,7 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Resistance from the device conductance read low.** The gds of the two devices at the operating point gave 1854 Ω at ss, against 1926 Ω from the AC run, because gds leaves out the diffusion resistance that the model puts outside the channel (rsh times nrs and nrd). The bench takes the resistance from the shift in the switch's time constant when 100 fF is added to each summing node, which also works on an extracted array.
 - **Vectors of an earlier ac run not found.** `ac1.voltage_return` named no plot, because the first ac run after the two operating points is named ac2. The bench keeps the name of each plot from `$curplot`.
 - **Summing-node capacitance read at the pole.** The 45° point of the top plate to summing node transfer lay at 385 MHz at ss, which with 1854 Ω means 223 fF, less than the 227 fF of the amplifier input alone. The Miller part of the input pair fades with frequency, so the capacitance is now read at the loop's crossover, which gives 264 fF and 313 MHz (switch_pole at ss).
+- **Run folder rerun by hand.** ngspice started by hand on the run.sp of a `signoff sim` folder does not get the start-up settings that signoff gives it (its log shows no compatibility mode in place of hs a), so switch_pole_hold at tt read a ratio of 14.02 against 13.73. Figures are taken from `signoff sim` runs only.
 
 ## Logic
 
