@@ -12,7 +12,7 @@ PERIOD = 250e-9
 FRAME = 16 * PERIOD
 RELEASE = 180e-9               # reset released in the low half before the first edge
 FIRST_EDGE = 250e-9
-SETTLE_FRAMES = 2              # valid stays low for these frames after reset
+SETTLE_FRAMES = 1              # valid stays low for this frame after reset
 TT_INPUTS = (-0.6, 0.05, 0.65)
 
 

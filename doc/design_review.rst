@@ -110,9 +110,12 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
        and the first frame after reset converts with a wrong common mode but is flagged valid.
      - medium
      - The CMFB phases c1 and c2 run in every cycle, in reset and while tracking too, and valid stays
-       low for the first two frames after reset.
+       low for the first frame after reset, whose input is sampled in reset. The second frame samples
+       from cycle 11 of the first on, 2.75 us after the first edge.
      - ``make cmc-start`` (tt, vin = 0.2 V): with cmc started at vssa and at vdda, cmc is within 10 mV of
-       its level in 0.38 and 0.63 us, and the first valid code is 640 against 640.00 in both.
+       its level in 0.38 and 0.63 us, and the first valid code is 640 against 640.00 in both. At ss
+       (``signoff sim signoff/adc10.toml adc_dc --corner ss --at vin=0.2 --at cmc_start=0,1.62``, with
+       two settling frames) cmc comes within 10 mV in 0.40 and 0.63 us, so one frame is enough.
    * - T1
      - The switch between the top plates and the amplifier input closes in the amplification phase, so
        it sits inside the loop. At ss, 1.62 V and -40 C both of its devices have little overdrive at

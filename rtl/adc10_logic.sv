@@ -16,7 +16,7 @@ module adc10_logic (
 
     logic [3:0]  cycle;
     logic [10:0] sum;
-    logic [1:0]  frames;        // frames finished since reset, held at 2
+    logic        settled;       // a whole frame has passed since reset
     logic        ready;         // the chain holds a whole frame
 
     adc10_ctrl ctrl (
@@ -29,13 +29,14 @@ module adc10_logic (
 
     assign ready = cycle == 4'd11;
 
-    // SETTLING FRAMES
-    // The first two frames after reset give no valid, so the common-mode loop can settle.
+    // SETTLING FRAME
+    // The first frame after reset samples while the common-mode loop is still settling, so it
+    // gives no valid. The next frame samples from cycle 11 of the first, 2.5 us after its first edge.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            frames <= 2'd0;
-        else if (ready && frames != 2'd2)
-            frames <= frames + 2'd1;
+            settled <= 1'b0;
+        else if (ready)
+            settled <= 1'b1;
 
     // OUTPUT REGISTER
     always_ff @(posedge clk or negedge rst_n)
@@ -43,8 +44,8 @@ module adc10_logic (
             valid <= 1'b0;
             dout <= 10'd0;
         end else begin
-            valid <= ready && frames == 2'd2;
-            if (ready && frames == 2'd2)
+            valid <= ready && settled;
+            if (ready && settled)
                 dout <= sum[10:1];
         end
 

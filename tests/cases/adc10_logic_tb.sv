@@ -6,7 +6,7 @@ module adc10_logic_tb;
     localparam real PERIOD = 250.0;
     localparam real VREF = 0.8;
     localparam real LSB = 2.0 * VREF / 1024.0;
-    localparam int SETTLE_FRAMES = 2;
+    localparam int SETTLE_FRAMES = 1;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;

@@ -136,4 +136,4 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at tt and ff), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes, `make crossings`
 8 CPU-minutes (18 runs, two at a time). The converter
 runs are slow because every clock edge moves the clock generator, the comparators and the logic,
-and the two frames that the logic waits after reset come before the measured one.
+and the frame that the logic waits after reset comes before the measured one.

@@ -22,7 +22,7 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **1 TΩ DC paths railed the amplifier at 105 C in ota_stb.** The open switches leak tens of pA at 105 C, and gmin alone is 1 TΩ. The DC paths are 10 MΩ, with their corners under 20 kHz.
 - **Output common mode 22 to 36 mV above vcm with the CMFB clocked.** The CM mirror ratio needed cmc above vbn. The CM-controlled fold source was widened from 16 to 19 um.
 - **ota_dc took 84 s of CPU as one DC sweep,** because every point fell into gmin stepping. It runs 27 single-point sweeps in 13 s.
-- **Output common mode at the supply after the operating point.** cmc touches only capacitors and gates, so the operating point leaves it arbitrary; with the outputs tied to their summing nodes while tracking, the amplifier then sat with its outputs and inputs at vdda. The switched-capacitor loop pulls it back within 3 to 5 us (the first mdac_settle runs at tt showed a residue of 0.33 V in place of 0.8 V). Benches that start from an operating point now run at least 2 us of clocked tracking first, and the converter keeps valid low for two frames after reset.
+- **Output common mode at the supply after the operating point.** cmc touches only capacitors and gates, so the operating point leaves it arbitrary; with the outputs tied to their summing nodes while tracking, the amplifier then sat with its outputs and inputs at vdda. The switched-capacitor loop pulls it back within 3 to 5 us (the first mdac_settle runs at tt showed a residue of 0.33 V in place of 0.8 V). Benches that start from an operating point now run at least 2 us of clocked tracking first, and the converter keeps valid low after reset: for two frames at first, and for one since the CMFB phases run in reset too (Design review, row S2), which brings cmc within 10 mV in 0.63 us from either rail at tt and ss.
 
 ## Sub-ADC
 
