@@ -129,11 +129,12 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | mdac_settle of signoff/mdac.toml (benches/core_settle.sp) | 44 s | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
 | trim_steps | 40 s (32 codes) | 1 min |
-| adc_dc | about 4.4 min an input | 2 min an input (missed) |
-| adc_tt | three runs of one input each, in parallel, about 33 min each | 12 min (missed) |
+| adc_dc | 4.0 min an input (240 s user time of `signoff sim` at vin = 0.2 V) | 2 min an input (missed) |
+| adc_tt | three runs of one input each, in parallel, about 25 min each | 12 min (missed) |
 | logic_sim | 1 s | 1 min |
 
-Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at tt and ff), `make amp-offset` 16 CPU-minutes, `make cmc-start` 9 CPU-minutes, `make crossings`
-8 CPU-minutes (18 runs, two at a time). The converter
-runs are slow because every clock edge moves the clock generator, the comparators and the logic,
+Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at tt
+with one settling frame, and agreed at ff with two), `make amp-offset` 16 CPU-minutes, `make cmc-start` 8
+CPU-minutes, `make subadc-load` 5 s, `make crossings` 8 CPU-minutes (18 runs, two at a time). The
+converter runs are slow because every clock edge moves the clock generator, the comparators and the logic,
 and the frame that the logic waits after reset comes before the measured one.
