@@ -6,7 +6,6 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 
 - **No start at ss.** The first start-up branch injected current from vbp into vbn. At ss, -40 C and 1.62 V the core's working point has vbp below vbn, so the injector held both at 0.565 V and the core never started (bias_startup at ss, v(nr) of 1.8 mV). The start-up device now pulls vbp towards vssa, which turns the PMOS mirror on, and it is released once vbn turns on the sense device.
 - **Model bin fault.** A 0.42/20 um start-up pull-up fell into a PMOS bin whose parameters are invalid at ss (Pclm negative) and stopped the simulator. It is now 0.42/8 um.
-
 - **Start-up fault no longer reached the simulation.** Once the bias had its layout key in signoff/adc10.toml, bias_startup ran on the extracted bias, so the planted start-up fault, a patch to the schematic alone, left the row met. The fault's patch now makes the same slip in layout/bias.tcl too, as a layout that follows a wrong schematic would, and its build remakes both. With it bias_startup reads 119 us at every corner (`signoff sim signoff/adc10.toml bias_startup` on a patched copy).
 
 ## Clock generator
