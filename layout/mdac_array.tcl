@@ -256,11 +256,15 @@ foreach side {p n} s {-1 1} {
             # no riser of its own: the top plate runs on to the copy's top riser at the edge
             hwire m4 [expr {$s * $x_bridge}] [expr {$s * [dict get $edge top]}] $y 0.6
 
-            # vcm riser between the bit 3 and top-plate risers
+            # vcm risers between the bit 3 and top-plate risers, and between bit 0 and the bridge link.
+            # Bit 0 takes its via 0.35 um in from the centre of its tab, as far as the n half's
+            # c3a/vcm column allows, to keep its riser off the bridge node.
             set xs [expr {$s * ([dict get $first tb3] + [dict get $edge top]) / 2.0}]
             lappend landings [list vcm $side $xs [expr {$y + 0.9}] 0.4]
+            set x_bit0 [expr {$x_zero - 0.35}]
+            lappend landings [list vcm $side [expr {$s * ($x_bit0 + $xlink) / 2.0}] [expr {$y + 1.0}] 0.4]
             foreach {name count} $groups {
-                set xu [expr {$s * [dict get $first $name]}]
+                set xu [expr {$s * ($name eq "tb0" ? $x_bit0 : [dict get $first $name])}]
                 if {$name ne "bridge"} {via3 $xu [expr {$y + $trim_via}]}
                 lappend landings [list $name $side $xu [expr {$y + $trim_via}] 0.4]
             }
@@ -294,12 +298,12 @@ foreach side {p n} s {-1 1} {
 array set finger_pitch {nfet_01v8_lvt 0.48 nfet_01v8 0.48 pfet_01v8 0.48 pfet_01v8_lvt 0.64}
 set cells {}
 
-proc device {type w l nf x y} {
+proc device {type w l nf x y args} {
     global cells
-    set key "$type $w $l $nf"
+    set key "$type $w $l $nf $args"
     if {![dict exists $cells $key]} {
         dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w $w l $l nf $nf guard 0 topc 1 botc 1]
+            w $w l $l nf $nf guard 0 topc 1 botc 1 {*}$args]
         load mdac_array
     }
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
@@ -425,7 +429,7 @@ proc collides {side x name} {
 # Draws one column: NMOS below, PMOS above, nets a (even contacts) and b (odd contacts).
 # Net a "rail" ties contact 0 to the supply rails, for the trim inverters. A mirrored column
 # counts its contacts from the right and puts net a on the right vertical.
-proc column {side x nspec pspec neta netb {mirror 0}} {
+proc column {side x nspec pspec neta netb {mirror 0} {landing {}} {split 0}} {
     global nrow_y prow_y track ptap_y ntap_y vcm_verticals
     lassign [column_shape $nspec $pspec] left right shift
     set xa [expr {$mirror ? $x + $right - 0.2 : $x + $left + 0.2}]
@@ -438,7 +442,13 @@ proc column {side x nspec pspec neta netb {mirror 0}} {
         if {$spec eq ""} continue
         lassign $spec type w l nf gate
         set xd [expr {$x + $dx}]
-        device $type $w $l $nf $xd $y
+        if {$split} {
+            # metal1 only over the half of each contact that its bus leaves from
+            if {$mirror} {set anchors {viadrn +40 viasrc -40}} else {set anchors {viadrn -40 viasrc +40}}
+            device $type $w $l $nf $xd $y {*}$anchors
+        } else {
+            device $type $w $l $nf $xd $y
+        }
         gate_bar $spec $xd $y
         gate_pads $spec $xd $y
 
@@ -481,10 +491,10 @@ proc column {side x nspec pspec neta netb {mirror 0}} {
     foreach which {a b} name [list $neta $netb] {
         if {$name eq "rail"} continue
         set xv [set x$which]
-        set y1 [expr {min($track($name), $bottom($which))}]
-        set y2 [expr {max($track($name), $top($which))}]
-        vwire m3 $xv $y1 $y2 0.4
-        via2 $xv $track($name)
+        set yl $track($name)
+        if {[dict exists $landing $name]} {set yl [dict get $landing $name]}
+        vwire m3 $xv [expr {min($yl, $bottom($which))}] [expr {max($yl, $top($which))}] 0.4
+        via2 $xv $yl
         if {$name eq "vcm"} {lappend vcm_verticals [list $side $xv]}
         if {$name in {trim0b trim1b trim2b trim3b trim4b}} {
             reach $name $xv
@@ -566,7 +576,24 @@ foreach side {p n} s {-1 1} {
         if {!$mirror && ([collides $side $xl $neta] || [collides $side $xr $netb])} {
             lappend clashes "$side $neta $netb"
         }
-        column $side $x $nspec $pspec $neta $netb $mirror
+
+        # The reset switch between out and x: x lands above the out track and reaches its own
+        # track on metal1 beneath it, and a vcm shield on metal3 runs between the two verticals.
+        if {$neta eq "out" && $netb eq "x"} {
+            column $side $x $nspec $pspec $neta $netb $mirror [dict create x $track(vin)] 1
+            set xv [expr {$mirror ? $xl : $xr}]
+            via1 $xv $track(vin)
+            vwire m1 $xv $track(vin) [expr {$track(x) - 0.3}] 0.3
+            lappend x_drops($side) $xv
+            # The shield and its via take metal3 0.33 um wide, which leaves 0.3 um to either vertical.
+            set xs [expr {($xl + $xr) / 2.0}]
+            vwire m3 $xs $track(x) [expr {$prow_y + 2.0}] 0.33
+            square m2 $xs $track(x) 0.2
+            square m3 $xs $track(x) 0.165
+            square via2 $xs $track(x) 0.14
+        } else {
+            column $side $x $nspec $pspec $neta $netb $mirror
+        }
         if {[string match tb* $neta]} {
             lappend trim_columns($side) [expr {$x + $left}] [expr {$x + $right}]
         }
@@ -577,12 +604,21 @@ if {[llength $clashes]} {error "columns meet riser landings: [join $clashes {, }
 
 # RISERS
 # Every riser reaches its source/drain track on metal4, so it never meets a switch vertical.
+# A vcm riser that lands beside a vcm vertical is joined to it.
 foreach landing $landings {
     lassign $landing name side x y width
     vwire m4 $x $y $track($name) $width
     via3 $x $track($name)
     via2 $x $track($name)
     reach [track_key $name $side] $x
+    if {$name ne "vcm"} continue
+    foreach vertical $vcm_verticals {
+        lassign $vertical vside xv
+        if {$vside eq $side && abs($xv - $x) < 0.8} {
+            hwire m2 $x $xv $track(vcm) 0.4
+            hwire m3 $x $xv $track(vcm) 0.4
+        }
+    }
 }
 
 # TRACKS
@@ -590,27 +626,57 @@ foreach landing $landings {
 # line faces x there.
 foreach side {p n} s {-1 1} {reach "bot1 $side" [expr {$s * 75.7}]}
 
-# Under the trim switches the summing node drops to metal1, so the trim verticals on metal3 do not
-# cross it directly. A crossing there adds about 0.1 fF to a bit, a fifth of the finest step.
-foreach side {p n} {
-    set edges [lsort -real $trim_columns($side)]
-    set jog($side) [list [expr {[lindex $edges 0] - 0.3}] [expr {[lindex $edges end] + 0.3}]]
-}
 dict for {key span} $spans {
+    if {[lindex $key 0] eq "x"} continue
     lassign $span lo hi
-    set lo [expr {$lo - 1.0}]
-    set hi [expr {$hi + 1.0}]
-    set y $track([lindex $key 0])
-    if {[lindex $key 0] ne "x"} {
-        hwire m2 $lo $hi $y 0.3
-        continue
+    hwire m2 [expr {$lo - 1.0}] [expr {$hi + 1.0}] $track([lindex $key 0]) 0.3
+}
+
+# SUMMING NODE
+# Under the trim switches x drops to metal1, so the trim verticals on metal3 do not cross it directly.
+# A crossing there adds about 0.1 fF to a bit, a fifth of the finest step.
+# Beside the out track x stays on metal1, one step lower, with a vcm line on metal1 between the two
+# and a vcm shield on metal2 above it. The out track would otherwise couple straight into the summing
+# node past C2, which lowers the gain for the input but not for the DAC.
+set x_metal1_end 75.0
+set x_low [expr {$track(x) - 0.3}]
+set x_line [expr {$track(x) + 0.15}]
+foreach side {p n} s {-1 1} {
+    lassign [dict get $spans "x $side"] lo hi
+    set near [expr {$s < 0 ? $hi + 1.0 : $lo - 1.0}]
+    set far [expr {$s < 0 ? $lo - 1.0 : $hi + 1.0}]
+    set edges [lsort -real $trim_columns($side)]
+    set inner [expr {$s < 0 ? [lindex $edges end] + 0.3 : [lindex $edges 0] - 0.3}]
+    lassign [dict get $spans "out $side"] lo hi
+    set beside [expr {$s < 0 ? $hi + 1.0 : $lo - 1.0}]
+    set step [expr {$beside - $s * 0.5}]
+    set end [expr {$s * $x_metal1_end}]
+
+    hwire m2 $near $inner $track(x) 0.3
+    hwire m2 $end $far $track(x) 0.3
+    via1 $inner $track(x)
+    via1 $end $track(x)
+    hwire m1 $inner $step $track(x) 0.3
+    hwire m1 $step $end $x_low 0.2
+    foreach xe [list $step $end] {vwire m1 $xe $x_low $track(x) 0.32}
+
+    # vcm line, open where x rises to its reset switch
+    set shield_end [expr {$end - $s * 0.65}]
+    set cuts [list $beside]
+    foreach xd [lsort -real $x_drops($side)] {lappend cuts [expr {$xd - 0.45}] [expr {$xd + 0.45}]}
+    lappend cuts $shield_end
+    foreach {a b} [lsort -real $cuts] {
+        hwire m1 $a $b $x_line 0.2
+        foreach xt [list [expr {$a + 0.3}] [expr {$b - 0.3}]] {via1 $xt [expr {$track(x) + 0.12}]}
     }
-    lassign $jog([lindex $key 1]) j1 j2
-    hwire m2 $lo $j1 $y 0.3
-    hwire m2 $j2 $hi $y 0.3
-    hwire m1 $j1 $j2 $y 0.3
-    via1 $j1 $y
-    via1 $j2 $y
+
+    hwire m2 $beside $shield_end $track(x) 0.5
+    foreach vertical $vcm_verticals {
+        lassign $vertical vside xv
+        if {$vside eq $side && $xv > min($beside, $shield_end) + 0.2 && $xv < max($beside, $shield_end) - 0.2} {
+            via2 $xv $track(x)
+        }
+    }
 }
 
 # Shields on vcm, over the floating bridge nodes and the top plate, tied at every vcm vertical.
@@ -652,8 +718,8 @@ tap_strip psd psc $ptap_y $band_x
 rect nwell [expr {-$band_x - 0.4}] [expr {$prow_y - 3.3}] [expr {$band_x + 0.4}] [expr {$ntap_y + 0.6}]
 tap_strip nsd nsc $ntap_y $band_x
 
-# dummy ring to vssa
-foreach x [list -$ring_x $ring_x] {vwire m1 $x $ring_hi $ptap_y 0.3}
+# dummy ring to vssa, on the axis, because x runs on metal1 across the ring's former ties
+vwire m1 0 $ring_hi $ptap_y 0.3
 
 # PORTS
 pin vdda metal1 0 $ntap_y

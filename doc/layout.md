@@ -90,7 +90,7 @@ Matching is drawn as follows:
 - Each core has two rows of four units, reading A B B A and B A A B (A = C1, B = C2), so C1 and C2 share their centroid. Both cores sit inside one ring of dummy units whose plates are shorted by a via3 and tied to vssa by a metal1 ring, so LVS drops them.
 - The trim row and its copy are identical in geometry and unit order (bits 2, 1, 0 behind the bridge capacitor, the bridge capacitor, bits 4 and 3), with the units of one bit on one plate. Only their wiring differs.
 - Bottom plates are reached by via2 in a tab above each capm, and top plates by metal4. Every net leaves the array on a metal4 riser and drops to its source/drain track. The switch columns stand at fixed distances from the axis, and the script stops with an error where a column's metal3 vertical would meet a riser's landing.
-- The trim row's top plate has no riser of its own. It runs on at metal4 to the copy's top-plate riser at the array's edge, and a vcm riser stands between that riser and the bit 3 riser.
+- The trim row's top plate has no riser of its own. It runs on at metal4 to the copy's top-plate riser at the array's edge, and a vcm riser stands between that riser and the bit 3 riser. A second vcm riser stands between bit 0's riser and the bridge node's link, and bit 0's via sits 0.35 um in from the centre of its tab. That riser is joined to the neighbouring vcm vertical at the vcm track.
 - Every column puts its net a on the outer vertical on both halves, except the two c3b/vcm columns of the n half, where the mirrored verticals would meet the landings of bit 0 and of the bridge. The summing node then meets the same neighbours on each half.
 
 ### Source/drain channel
@@ -108,9 +108,21 @@ The channel is where the wiring could bypass the bridge. A metal3 vertical that 
 | 6 to 10 | bot2, tb3, tb1, tb4, tb0 |
 | 11 | tb2 inside, c3a outside |
 | 12 | bot1 inside (carried on to 75.7 um from the axis), c3b outside |
-| 13 to 17 | x, out, vin, vrefp, vrefn (port tracks, at their former heights) |
+| 13 | x (port track), over x's metal1 run a vcm shield 0.5 um wide beside the out track |
+| 14 to 17 | out, vin, vrefp, vrefn (port tracks, at their former heights) |
 
 A vertical comes down from the devices to its own track, so it crosses only the tracks above it. The floating and charge-taking nets therefore sit low in the channel, and the driven nets above them. The shield and the screen are tied to every vcm vertical that crosses them. The summing node x is forced to slot 13 by its port, and every trim vertical reaches past it. Under the trim switches x therefore runs on metal1 for 24 um, and bot1 fills slot 12 beside x as far as the C3 columns, so that no trim track faces x.
+
+The out track must not face x either. Any capacitance from out straight to x bypasses C2. The trim sees it as part of C2, because its C2 step moves the outputs, but it holds no charge at sampling, so it lowers the input gain by Cox/(2·C2) and leaves the DAC gain alone. x therefore stays on metal1 out to 75 um from the axis. Beside the out track it runs 0.3 um below slot 13, with a vcm line on metal1 between it and the out track and the slot-13 vcm shield above it. In the reset switch's column x lands above the out track (at the vin slot, which is empty there) and drops to its run on metal1, a vcm shield on metal3 stands between the out and x verticals, and the two devices carry metal1 only on the half of each contact that its bus leaves from (`viadrn`/`viasrc` at 40%). The dummy ring is tied to the substrate strip on the axis, because x now crosses the ring's former ties.
+
+| Coupling, each side | Before | After |
+|---|---|---|
+| out to x (Cox) | 4.88 fF | 0.60 fF |
+| bot1 to x | 4.0 fF | 2.2 fF |
+| bot2 to x | 2.6 fF | 2.4 fF |
+| bit 0 to the bridge node | 0.78 fF | 0.48 fF |
+
+The figures are the Cw elements of build/extracted/mdac_array.spice from `signoff extract build/scratch/arr.toml mdac_array`. Of the 0.60 fF, about 0.47 fF lies in the reset switch's own contacts, and the rest in the metal1 run and the drop under the out track. x and out each gain about 7 fF to vcm.
 
 The bridge track is about 66 um long and carries about 20 fF of wiring to vcm, bridgec and the substrate, which would shrink the bridged bits to about 0.037% a step. The screen between the top plate and the bridge node therefore stops 50 um from the axis. Over the last 35 um the bridge track faces the top plate across the empty screen slot, which adds about 1.5 fF in parallel with the bridge capacitor and brings the bridged step back to about 0.05% (bridgep to topp 1.9 fF of wiring in all, from `signoff extract build/scratch/arr.toml mdac_array`). The screen's end is the one tuning value. Each 5 um moves the bridged step by about 0.001%.
 
@@ -122,14 +134,14 @@ With the extracted array in a scratch copy of signoff/adc10.toml (an added `[[ce
 
 | Corner | step_min_pct | step_max_pct | span_low_pct | span_high_pct | c1_c2_code16_pct |
 |---|---|---|---|---|---|
-| tt | 0.0310 | 0.0639 | -1.182 | 0.453 | -0.356 |
-| ss | 0.0386 | 0.0696 | -1.233 | 0.558 | -0.321 |
-| ff | 0.0241 | 0.0587 | -1.148 | 0.338 | -0.405 |
-| ff_1v62 | 0.0238 | 0.0587 | -1.145 | 0.329 | -0.401 |
+| tt | 0.0371 | 0.0639 | -0.921 | 0.731 | -0.090 |
+| ss | 0.0438 | 0.0678 | -1.002 | 0.805 | -0.085 |
+| ff | 0.0307 | 0.0609 | -0.852 | 0.654 | -0.102 |
+| ff_1v62 | 0.0306 | 0.0608 | -0.849 | 0.645 | -0.099 |
 
-The schematic gives 0.0475 to 0.0614% a step. At tt the two halves agree within 0.001% on every step, where they differed by up to 0.12% before. Bits 1 and 2 weigh 0.099% and 0.192%, so the bridged section steps by about 0.049%. Bit 0 weighs 0.061%, because its riser and via stand 1.4 um from the bridge node's link in the trim row and add about 0.1 fF past the bridge. This makes every odd code step 0.061% and leaves the narrowest step, from code 3 to 4, at 0.031%. The handover to bit 3 (code 7 to 8) is 0.064%. At ff the MIM units are 11% smaller while the extracted wiring stays the same, so the steps are smallest there.
+The schematic gives 0.0475 to 0.0614% a step. At tt the two halves agree within 0.002% on every step. Bits 1 and 2 weigh 0.102% and 0.203%, so the bridged section steps by about 0.051%. Bit 0 weighs 0.063%. Its riser and via no longer face the bridge node's link (0.48 fF from bit 0 to the bridge node, 0.78 fF before), but x on metal1 beside the ends of the trim tracks couples 0.135 fF straight from bit 0 to x, which the bridge does not divide. Every odd code therefore steps 0.063%, and the narrowest step, from code 3 to 4, is 0.037%. The handover to bit 3 (code 7 to 8) is 0.052%. At ff the MIM units are 11% smaller while the extracted wiring stays the same, so the steps are smallest there.
 
-C1 is still 0.32 to 0.41% below C2 at code 16. The cause is wiring that adds only to C2 and that the matched plates cannot balance. The out/x switch column has out and x on two verticals side by side (about 4.9 fF from out to x), and its x vertical runs beside the bot2 vertical of the neighbouring bot2/out column (about 2.6 fF). Against this, bot1 beside x gives about 4.0 fF. The trim still covers the offset, because C1 crosses C2 between codes 22 and 23 at tt, but the nominal code is then 6 or 7 codes above mid-range.
+With the out-to-x coupling gone, C1 is 0.09 to 0.10% below C2 at code 16. What remains is mostly the x vertical of the reset switch beside the bot2 vertical of the neighbouring bot2/out column (2.4 fF), which adds to C2 only. The trim averaged over both sides is nearest zero at code 17 at tt (-0.010%, p 0.007% and n -0.027%), and trim/production_code holds 17. With that code, `signoff sim build/scratch/arr.toml adc_dc --corner tt --at vin=-0.781,0.779 -j 2` reads codes 12 and 1010 (error 0.16 and 0.56 LSB, ideal 12.16 and 1010.56), as the array's schematic does at code 16. At code 23 with the former wiring the same run read 13 and 1009, a gain 0.24% low.
 
 Transmission gates are drawn as columns, the NMOS below and the PMOS above, with both devices' sources and drains on metal2 buses joined by metal3 verticals. At L = 0.15 um the kit puts the gate contacts of alternate fingers at opposite ends, so a poly bar joins all fingers at the end that is wired. The five trim inverters sit on the axis and are shared by both halves.
 
