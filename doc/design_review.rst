@@ -138,9 +138,12 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
      - The trim steps were measured by hand at tt only, so a step that turns negative at another corner
        or after extraction would go unseen, and the model needs the steps.
      - low
-     - A bench of its own measures C1 against C2 at all 32 codes on both sides.
-     - trim_steps and its row trim_monotonic at every corner: the least step is 0.041% (ff_1v62) and
-       the largest 0.067% (ss).
+     - A bench of its own measures C1 against C2 at all 32 codes on both sides. On the first drawn
+       array the steps were not monotonic after extraction, because trim wires coupled past the
+       bridge and the residue wire coupled to the summing node; the array's channel was reordered
+       and shielded (see Design failures, Layout).
+     - trim_steps and its row trim_monotonic at every corner, on the extracted array: see the README's
+       results for the figures of the whole run.
    * - T3
      - The C3 feedback switch (XMNc3xp and XMPc3xp, and their copies on the n side) closes in the hold
        phase between C3's plate and the summing node, so it sits inside the hold loop, whose crossover
