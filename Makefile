@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.2
 
-.PHONY: all build netlists layouts layout-png convert check test signoff-run logic-check clean amp-offset cmc-start crossings subadc-load
+.PHONY: all build netlists layouts layout-png convert check test signoff-run logic-check clean amp-offset cmc-start crossings subadc-load ota-dc-clocked
 
 all: build convert
 
@@ -143,6 +143,12 @@ subadc-load: build
 	@mkdir -p build/scratch
 	@printf 'include = "signoff/adc10.toml"\n\n[[bench]]\nname = "subadc_load"\ndeck = "benches/subadc_load.sp"\npost = "python3 -m adc10.oplog"\n' > build/scratch/subadc_load.toml
 	signoff sim build/scratch/subadc_load.toml subadc_load --corner tt --out build/subadc_load
+
+# ota_dc with the CMFB clocked, outside CI until its reading settles at ss (see doc/failures.md)
+ota-dc-clocked: build
+	@mkdir -p build/scratch
+	@printf 'include = "signoff/adc10.toml"\n\n[[bench]]\nname = "ota_dc_clocked"\ndeck = "benches/ota_dc_clocked.sp"\npost = "python3 -m adc10.oplog && python3 -m adc10.gain"\n' > build/scratch/ota_dc_clocked.toml
+	signoff sim build/scratch/ota_dc_clocked.toml ota_dc_clocked --corner $(CORNER) --out build/ota_dc_clocked/$(CORNER)
 
 # CROSSINGS
 # Each block's shortest bench once at three corners that the lock does not hold, outside CI. The

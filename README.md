@@ -87,7 +87,8 @@ make check    # the test command: unit tests, then signoff run on every configur
 `make -f logic.mk logic-sim` (the logic's Icarus bench), `make layouts` (the drawn leaves under
 build/layout/), `make crossings` (block benches at the crossing corners, outside CI, written to
 doc/crossings.md), `make subadc-load` (the sub-ADC's load on the residue and input nets, which
-benches/core_settle.sp puts in its place).
+benches/core_settle.sp puts in its place), `make ota-dc-clocked CORNER=ss` (ota_dc with the
+CMFB clocked, one corner).
 
 ## What it needs
 
@@ -135,6 +136,7 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 
 Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at tt
 with one settling frame, and agreed at ff with two), `make amp-offset` 16 CPU-minutes, `make cmc-start` 8
-CPU-minutes, `make subadc-load` 5 s, `make crossings` 8 CPU-minutes (18 runs, two at a time). The
+CPU-minutes, `make subadc-load` 5 s, `make ota-dc-clocked`
+about 20 CPU-seconds a corner, `make crossings` 8 CPU-minutes (18 runs, two at a time). The
 converter runs are slow because every clock edge moves the clock generator, the comparators and the logic,
 and the frame that the logic waits after reset comes before the measured one.

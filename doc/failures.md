@@ -46,6 +46,16 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Summing-node capacitance read at the pole.** The 45° point of the top plate to summing node transfer lay at 385 MHz at ss, which with 1854 Ω means 223 fF, less than the 227 fF of the amplifier input alone. The Miller part of the input pair fades with frequency, so the capacitance is now read at the loop's crossover, which gives 264 fF and 313 MHz (switch_pole at ss).
 - **Run folder rerun by hand.** ngspice started by hand on the run.sp of a `signoff sim` folder does not get the start-up settings that signoff gives it (its log shows no compatibility mode in place of hs a), so switch_pole_hold at tt read a ratio of 14.02 against 13.73. Figures are taken from `signoff sim` runs only.
 
+## Gain bench
+
+The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a time by `make ota-dc-clocked CORNER=...`. Its figures below come from that target unless a line says otherwise.
+
+- **Output steps too slow to read.** With the DC network of 0.9 MΩ kit resistors, each output step settles with a time constant of about 1 us. The input reads vout/A plus dvout/dt over the unity-gain frequency, so a point needed about 8 us to come within 1 nV, and a first 24 us trial of three points, with the time step capped at 1 ns, took 117 s of CPU at tt. The clocked bench drives 5 kΩ feedback resistors from ideal copies of the outputs. The amplifier then carries no resistive load, and a step settles within one clock cycle.
+- **Readings taken inside the phase ripple.** Readings interpolated between time points 50 ns before the end of c1, while the input was still moving after the c1 edge, scattered the local gains by 0.1 to 0.5 dB from level to level, and only reltol=1e-6 looked steady. Each point is now read 1 ns before the falling clock edge, at a corner of the level source so that a time point falls on it. At tt, reltol from 1e-3 to 1e-6 then agrees within 0.01 dB, and the bench sets reltol=1e-4 and vntol=1e-9. A time step of up to 50 ns in place of 5 ns moved the reading by 0.08 dB, because the ripple inside a phase is then integrated coarsely.
+- **Seven digits from meas.** meas returns seven significant digits, which is coarse for a 0.8 V output. The readings are taken from the vectors.
+- **Common mode still settling at the first levels.** The DC equivalent leaves the output common mode below the clocked one, because the CMFB switches inject charge (0.9046 V against 0.9103 V at tt, by hand from the waveforms). The first levels read after the operating point then moved by up to 0.04 dB. The run now starts its first point at 1.41 us and takes the levels from the centre outwards. A 1 V step back to the negative side slewed and upset the common mode for longer than a cycle (-0.2 V read 0.13 dB below +0.2 V), so that return is ramped over two cycles.
+- **Clocked reading not settled at ss (open).** At tt, ff and ff_1v62 the clocked bench reads 104.46, 99.74 and 90.43 dB, which is 0.27 dB, 0.20 dB and 0.18 dB above the old DC bench (104.10, 99.42 and 90.28 dB, `signoff sim signoff/adc10.toml ota_dc --corner ...`) for the removed 0.9 MΩ load. A DC sweep of the new network with the CMFB frozen (by hand) reads 104.37, 99.62 and 90.46 dB, so the clocked CMFB itself moves the figure by 0.12 dB or less there. At ss the clocked bench reads 104.51 dB least, at the centre, and 106.83 and 106.94 dB at -0.8 and +0.8 V, where the DC bench reads 102.63 dB and the unloaded DC sweep 102.97 dB. At ±0.8 V the CMFB switches kick the output common mode at the c2 to c1 edge, so that it spans 0.9063 to 0.9215 V within c1 (1.5 mV at the centre), and it is still moving when c1 ends. The input follows it, and the ends read 107.31 and 107.81 dB (at -0.8 V) when taken 5 and 10 ns before the edge (by hand from the saved waveforms). Six more cycles at every level, and a feedback network that carries only the differential output, moved the ends by about 1 dB, but not towards the DC value. At ss the clocked figure is a transient of the common-mode loop rather than a DC gain, so ota_dc keeps the DC equivalent of the CMFB.
+
 ## Logic
 
 - **Transistor view of the logic double-counted at ff.** With the 2 ns clock edges at ff, 105 C and 1.98 V, the counter's first bit toggled at 250, 500 and 626 ns (make logic-check at ff, KLU and 2 ns steps). A clock buffer put in by synthesis (clkbufmap) hid it at ff, but at tt the flip-flops on the falling edge then took their clock late, so the buffer went out again. The cause was the simulator and not the cells: with 0.5 ns steps and the default solver the same bench reads codes 0, 1023, 511 and 592 in both views at ff, with valid within 1 ns of the RTL's (make logic-check CORNER=ff). The bench now runs that way.
