@@ -78,7 +78,7 @@ The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a 
 - **Columns moved with the track order.** The array's placement used to move a switch column outwards wherever its vertical met a riser's landing, so the new track order moved the out, vin and x ports and six phase ports by up to 2.8 um, which layout/mdac.tcl does not follow. The columns now stand at their former distances from the axis, and the script stops with an error when a vertical meets a landing. The C1 riser moved onto the vertical of its own input switch to clear the trim columns.
 - **Mirrored verticals moved the n ports.** With net a on the outer vertical, the n half's x, out and vin tracks reach up to 2.2 um further in, and the port labels, placed at each track's inner end, followed them. The labels are now placed at their former points, which still lie on the tracks.
 - **Bridge over-compensated without the screen.** With the bridge track facing the top plate over its whole length, the charge model of the extracted netlist gave 0.061% a bridged step and -0.059% from code 15 to 16. The screen stops 50 um from the axis, which gives about 0.049%.
-- **Output coupled straight into the summing node.** On the extracted array the out track and the x track ran on adjacent metal2 slots for 28 um, and the reset switch between them put the out and x verticals 0.96 um apart for 29 um, which gave 4.88 fF from out to x on each side (`signoff extract build/scratch/arr.toml mdac_array`). That capacitance bypasses C2, so the trim set C1 against C2 plus it, and the input gain came out about 0.24% low (adc_dc at tt). Beside the out track x now runs on metal1 under a vcm shield, with a vcm line on metal1 between it and the out track. In the reset switch's column x lands above the out track and drops on metal1, a vcm shield on metal3 runs between the two verticals, and each device carries metal1 only on the half of a contact that its bus leaves from. This gives 0.60 fF a side, and most of the rest lies in the switch's own contacts. A metal2 shield alone took off only 0.4 fF, because Magic's fringe from a metal1 edge to a metal2 track is not blocked by metal2 between them. A metal1 line between them is.
+- **Output coupled straight into the summing node.** On the extracted array the out track and the x track ran on adjacent metal2 slots for 28 um, and the reset switch between them put the out and x verticals 0.96 um apart for 29 um, which gave 4.88 fF from out to x on each side (`signoff extract signoff/adc10.toml mdac_array`). That capacitance bypasses C2, so the trim set C1 against C2 plus it, and the input gain came out about 0.24% low (adc_dc at tt). Beside the out track x now runs on metal1 under a vcm shield, with a vcm line on metal1 between it and the out track. In the reset switch's column x lands above the out track and drops on metal1, a vcm shield on metal3 runs between the two verticals, and each device carries metal1 only on the half of a contact that its bus leaves from. This gives 0.60 fF a side, and most of the rest lies in the switch's own contacts. A metal2 shield alone took off only 0.4 fF, because Magic's fringe from a metal1 edge to a metal2 track is not blocked by metal2 between them. A metal1 line between them is.
 - **Dummy ring ties in the way of x.** The dummy ring was tied to the substrate strip by metal1 at ±52.2 um, across the path that x now takes on metal1. The ring is tied on the axis instead.
 - **Shield ordering shorted vcm to x.** The first metal2 shield over x was drawn as pairs of ends taken in the wrong order, so it ran across the gap left for x's via and LVS reported vcm shorted to xp and xn. The shield is now unbroken, because x reaches its metal1 run from above the out track.
 - **Via coverage lost its sign.** The reset switch's devices are made with `viadrn -40 viasrc +40` (metal1 on the top or the bottom 40% of a contact). Written through `expr`, "+40" became 40, which centres the metal1, and the PMOS x contact was left open in LVS. The values are now written as a literal list.

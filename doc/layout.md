@@ -122,15 +122,15 @@ The out track must not face x either. Any capacitance from out straight to x byp
 | bot2 to x | 2.6 fF | 2.4 fF |
 | bit 0 to the bridge node | 0.78 fF | 0.48 fF |
 
-The figures are the Cw elements of build/extracted/mdac_array.spice from `signoff extract build/scratch/arr.toml mdac_array`. Of the 0.60 fF, about 0.47 fF lies in the reset switch's own contacts, and the rest in the metal1 run and the drop under the out track. x and out each gain about 7 fF to vcm.
+The figures are the Cw elements of build/extracted/mdac_array.spice from `signoff extract signoff/adc10.toml mdac_array`. Of the 0.60 fF, about 0.47 fF lies in the reset switch's own contacts, and the rest in the metal1 run and the drop under the out track. x and out each gain about 7 fF to vcm.
 
-The bridge track is about 66 um long and carries about 20 fF of wiring to vcm, bridgec and the substrate, which would shrink the bridged bits to about 0.037% a step. The screen between the top plate and the bridge node therefore stops 50 um from the axis. Over the last 35 um the bridge track faces the top plate across the empty screen slot, which adds about 1.5 fF in parallel with the bridge capacitor and brings the bridged step back to about 0.05% (bridgep to topp 1.9 fF of wiring in all, from `signoff extract build/scratch/arr.toml mdac_array`). The screen's end is the one tuning value. Each 5 um moves the bridged step by about 0.001%.
+The bridge track is about 66 um long and carries about 20 fF of wiring to vcm, bridgec and the substrate, which would shrink the bridged bits to about 0.037% a step. The screen between the top plate and the bridge node therefore stops 50 um from the axis. Over the last 35 um the bridge track faces the top plate across the empty screen slot, which adds about 1.5 fF in parallel with the bridge capacitor and brings the bridged step back to about 0.05% (bridgep to topp 1.9 fF of wiring in all, from `signoff extract signoff/adc10.toml mdac_array`). The screen's end is the one tuning value. Each 5 um moves the bridged step by about 0.001%.
 
 The port labels stay where layout/mdac.tcl expects them. The column positions are fixed for the same reason, because the core drops onto the out track at 64 um from the axis and onto the vssa strip at -71.9 um, between two columns.
 
 ### Trim after extraction
 
-With the extracted array in a scratch copy of signoff/adc10.toml (an added `[[cell]]` with `name = "mdac_array"` and `layout = "build/layout/mdac_array.gds"`, here build/scratch/arr.toml), `signoff sim build/scratch/arr.toml trim_steps --corner CORNER` gives:
+With the extracted array in a scratch copy of signoff/adc10.toml (an added `[[cell]]` with `name = "mdac_array"` and `layout = "build/layout/mdac_array.gds"`, here signoff/adc10.toml), `signoff sim signoff/adc10.toml trim_steps --corner CORNER` gives:
 
 | Corner | step_min_pct | step_max_pct | span_low_pct | span_high_pct | c1_c2_code16_pct |
 |---|---|---|---|---|---|
@@ -141,7 +141,7 @@ With the extracted array in a scratch copy of signoff/adc10.toml (an added `[[ce
 
 The schematic gives 0.0475 to 0.0614% a step. At tt the two halves agree within 0.002% on every step. Bits 1 and 2 weigh 0.102% and 0.203%, so the bridged section steps by about 0.051%. Bit 0 weighs 0.063%. Its riser and via no longer face the bridge node's link (0.48 fF from bit 0 to the bridge node, 0.78 fF before), but x on metal1 beside the ends of the trim tracks couples 0.135 fF straight from bit 0 to x, which the bridge does not divide. Every odd code therefore steps 0.063%, and the narrowest step, from code 3 to 4, is 0.037%. The handover to bit 3 (code 7 to 8) is 0.052%. At ff the MIM units are 11% smaller while the extracted wiring stays the same, so the steps are smallest there.
 
-With the out-to-x coupling gone, C1 is 0.09 to 0.10% below C2 at code 16. What remains is mostly the x vertical of the reset switch beside the bot2 vertical of the neighbouring bot2/out column (2.4 fF), which adds to C2 only. The trim averaged over both sides is nearest zero at code 17 at tt (-0.010%, p 0.007% and n -0.027%), and trim/production_code holds 17. With that code, `signoff sim build/scratch/arr.toml adc_dc --corner tt --at vin=-0.781,0.779 -j 2` reads codes 12 and 1010 (error 0.16 and 0.56 LSB, ideal 12.16 and 1010.56), as the array's schematic does at code 16. At code 23 with the former wiring the same run read 13 and 1009, a gain 0.24% low.
+With the out-to-x coupling gone, C1 is 0.09 to 0.10% below C2 at code 16. What remains is mostly the x vertical of the reset switch beside the bot2 vertical of the neighbouring bot2/out column (2.4 fF), which adds to C2 only. The trim averaged over both sides is nearest zero at code 17 at tt (-0.010%, p 0.007% and n -0.027%), and trim/production_code holds 17. With that code, `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=-0.781,0.779 -j 2` reads codes 12 and 1010 (error 0.16 and 0.56 LSB, ideal 12.16 and 1010.56), as the array's schematic does at code 16. At code 23 with the former wiring the same run read 13 and 1009, a gain 0.24% low.
 
 Transmission gates are drawn as columns, the NMOS below and the PMOS above, with both devices' sources and drains on metal2 buses joined by metal3 verticals. At L = 0.15 um the kit puts the gate contacts of alternate fingers at opposite ends, so a poly bar joins all fingers at the end that is wired. The five trim inverters sit on the axis and are shared by both halves.
 
