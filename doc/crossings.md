@@ -20,36 +20,39 @@ one run. A run that gave no figure is listed as failed with signoff's own words.
 
 | Row | Corner | Figure | Limit | Result | Command |
 |---|---|---|---|---|---|
-| bias_startup | ss_rc_low | 0 us | ≤ 5 us | met | `signoff sim build/scratch/crossings.toml bias_startup --corner ss_rc_low --out build/crossings/bias_startup/ss_rc_low` |
-| bias_startup | ff_rc_high | 0.025 us | ≤ 5 us | met | `signoff sim build/scratch/crossings.toml bias_startup --corner ff_rc_high --out build/crossings/bias_startup/ff_rc_high` |
-| bias_startup | ss_hot | 0.135 us | ≤ 5 us | met | `signoff sim build/scratch/crossings.toml bias_startup --corner ss_hot --out build/crossings/bias_startup/ss_hot` |
-| phase_gap | ss_rc_low | 2.496 ns | ≥ 2 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_rc_low --out build/crossings/clkgen_phases/ss_rc_low` |
-| phase_gap | ff_rc_high | 3.684 ns | ≥ 2 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ff_rc_high --out build/crossings/clkgen_phases/ff_rc_high` |
-| phase_gap | ss_hot | 3.002 ns | ≥ 2 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_hot --out build/crossings/clkgen_phases/ss_hot` |
-| phase_gap_max | ss_rc_low | 2.572 ns | ≤ 5 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_rc_low --out build/crossings/clkgen_phases/ss_rc_low` |
-| phase_gap_max | ff_rc_high | 3.729 ns | ≤ 5 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ff_rc_high --out build/crossings/clkgen_phases/ff_rc_high` |
-| phase_gap_max | ss_hot | 3.068 ns | ≤ 5 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_hot --out build/crossings/clkgen_phases/ss_hot` |
-| phase_lead | ss_rc_low | 1.504 ns | ≥ 0.1 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_rc_low --out build/crossings/clkgen_phases/ss_rc_low` |
-| phase_lead | ff_rc_high | 1.967 ns | ≥ 0.1 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ff_rc_high --out build/crossings/clkgen_phases/ff_rc_high` |
-| phase_lead | ss_hot | 1.818 ns | ≥ 0.1 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_hot --out build/crossings/clkgen_phases/ss_hot` |
-| amp_gain | ss_rc_low | 96.63 dB | ≥ 72 dB | met | `signoff sim build/scratch/crossings.toml ota_dc --corner ss_rc_low --out build/crossings/ota_dc/ss_rc_low` |
-| amp_gain | ff_rc_high | 97.31 dB | ≥ 72 dB | met | `signoff sim build/scratch/crossings.toml ota_dc --corner ff_rc_high --out build/crossings/ota_dc/ff_rc_high` |
-| amp_gain | ss_hot | 90.02 dB | ≥ 72 dB | met | `signoff sim build/scratch/crossings.toml ota_dc --corner ss_hot --out build/crossings/ota_dc/ss_hot` |
-| amp_pm_dm | ss_rc_low | 96.74 deg | ≥ 55 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_rc_low --out build/crossings/ota_stb/ss_rc_low` |
-| amp_pm_dm | ff_rc_high | 98.12 deg | ≥ 55 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ff_rc_high --out build/crossings/ota_stb/ff_rc_high` |
-| amp_pm_dm | ss_hot | 99.09 deg | ≥ 55 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_hot --out build/crossings/ota_stb/ss_hot` |
-| amp_pm_cm | ss_rc_low | 78.57 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_rc_low --out build/crossings/ota_stb/ss_rc_low` |
-| amp_pm_cm | ff_rc_high | 80.63 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ff_rc_high --out build/crossings/ota_stb/ff_rc_high` |
-| amp_pm_cm | ss_hot | 81.42 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_hot --out build/crossings/ota_stb/ss_hot` |
-| amp_pm_hold | ss_rc_low | 79.32 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_rc_low --out build/crossings/ota_stb/ss_rc_low` |
-| amp_pm_hold | ff_rc_high | 82.16 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ff_rc_high --out build/crossings/ota_stb/ff_rc_high` |
-| amp_pm_hold | ss_hot | 81.75 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_hot --out build/crossings/ota_stb/ss_hot` |
-| residue_settle | ss_rc_low | 49.31 ns | ≤ 100 ns | met | `signoff sim build/scratch/crossings.toml mdac_settle --corner ss_rc_low --out build/crossings/mdac_settle/ss_rc_low` |
-| residue_settle | ff_rc_high | 59.13 ns | ≤ 100 ns | met | `signoff sim build/scratch/crossings.toml mdac_settle --corner ff_rc_high --out build/crossings/mdac_settle/ff_rc_high` |
-| residue_settle | ss_hot | 44.28 ns | ≤ 100 ns | met | `signoff sim build/scratch/crossings.toml mdac_settle --corner ss_hot --out build/crossings/mdac_settle/ss_hot` |
+| bias_startup | ss_rc_low | 0.075 us | ≤ 5 us | met | `signoff sim build/scratch/crossings.toml bias_startup --corner ss_rc_low --out build/crossings/bias_startup/ss_rc_low` |
+| bias_startup | ff_rc_high | 0 us | ≤ 5 us | met | `signoff sim build/scratch/crossings.toml bias_startup --corner ff_rc_high --out build/crossings/bias_startup/ff_rc_high` |
+| bias_startup | ss_hot | 0.115 us | ≤ 5 us | met | `signoff sim build/scratch/crossings.toml bias_startup --corner ss_hot --out build/crossings/bias_startup/ss_hot` |
+| phase_gap | ss_rc_low | 2.473 ns | ≥ 2 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_rc_low --out build/crossings/clkgen_phases/ss_rc_low` |
+| phase_gap | ff_rc_high | 3.661 ns | ≥ 2 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ff_rc_high --out build/crossings/clkgen_phases/ff_rc_high` |
+| phase_gap | ss_hot | 2.976 ns | ≥ 2 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_hot --out build/crossings/clkgen_phases/ss_hot` |
+| phase_gap_max | ss_rc_low | 2.567 ns | ≤ 5 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_rc_low --out build/crossings/clkgen_phases/ss_rc_low` |
+| phase_gap_max | ff_rc_high | 3.727 ns | ≤ 5 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ff_rc_high --out build/crossings/clkgen_phases/ff_rc_high` |
+| phase_gap_max | ss_hot | 3.066 ns | ≤ 5 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_hot --out build/crossings/clkgen_phases/ss_hot` |
+| phase_lead | ss_rc_low | 1.526 ns | ≥ 0.1 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_rc_low --out build/crossings/clkgen_phases/ss_rc_low` |
+| phase_lead | ff_rc_high | 1.966 ns | ≥ 0.1 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ff_rc_high --out build/crossings/clkgen_phases/ff_rc_high` |
+| phase_lead | ss_hot | 1.821 ns | ≥ 0.1 ns | met | `signoff sim build/scratch/crossings.toml clkgen_phases --corner ss_hot --out build/crossings/clkgen_phases/ss_hot` |
+| amp_gain | ss_rc_low | 97.51 dB | ≥ 72 dB | met | `signoff sim build/scratch/crossings.toml ota_dc --corner ss_rc_low --out build/crossings/ota_dc/ss_rc_low` |
+| amp_gain | ff_rc_high | 97.2 dB | ≥ 72 dB | met | `signoff sim build/scratch/crossings.toml ota_dc --corner ff_rc_high --out build/crossings/ota_dc/ff_rc_high` |
+| amp_gain | ss_hot | 90.97 dB | ≥ 72 dB | met | `signoff sim build/scratch/crossings.toml ota_dc --corner ss_hot --out build/crossings/ota_dc/ss_hot` |
+| amp_pm_dm | ss_rc_low | 92.39 deg | ≥ 55 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_rc_low --out build/crossings/ota_stb/ss_rc_low` |
+| amp_pm_dm | ff_rc_high | 95.43 deg | ≥ 55 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ff_rc_high --out build/crossings/ota_stb/ff_rc_high` |
+| amp_pm_dm | ss_hot | 95.2 deg | ≥ 55 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_hot --out build/crossings/ota_stb/ss_hot` |
+| amp_pm_cm | ss_rc_low | 75.94 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_rc_low --out build/crossings/ota_stb/ss_rc_low` |
+| amp_pm_cm | ff_rc_high | 77.75 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ff_rc_high --out build/crossings/ota_stb/ff_rc_high` |
+| amp_pm_cm | ss_hot | 78.51 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_hot --out build/crossings/ota_stb/ss_hot` |
+| amp_pm_hold | ss_rc_low | 74.67 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_rc_low --out build/crossings/ota_stb/ss_rc_low` |
+| amp_pm_hold | ff_rc_high | 78.21 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ff_rc_high --out build/crossings/ota_stb/ff_rc_high` |
+| amp_pm_hold | ss_hot | 78.09 deg | ≥ 45 deg | met | `signoff sim build/scratch/crossings.toml ota_stb --corner ss_hot --out build/crossings/ota_stb/ss_hot` |
+| residue_settle | ss_rc_low | 48.56 ns | ≤ 100 ns | met | `signoff sim build/scratch/crossings.toml mdac_settle --corner ss_rc_low --out build/crossings/mdac_settle/ss_rc_low` |
+| residue_settle | ff_rc_high | 56.87 ns | ≤ 100 ns | met | `signoff sim build/scratch/crossings.toml mdac_settle --corner ff_rc_high --out build/crossings/mdac_settle/ff_rc_high` |
+| residue_settle | ss_hot | 44.4 ns | ≤ 100 ns | met | `signoff sim build/scratch/crossings.toml mdac_settle --corner ss_hot --out build/crossings/mdac_settle/ss_hot` |
 | comp_threshold | ss_rc_low | 19.25 mV | ≤ 100 mV | met | `signoff sim build/scratch/crossings.toml comp_offset --corner ss_rc_low --samples 0 --out build/crossings/comp_offset/ss_rc_low` |
 | comp_threshold | ff_rc_high | 6.25 mV | ≤ 100 mV | met | `signoff sim build/scratch/crossings.toml comp_offset --corner ff_rc_high --samples 0 --out build/crossings/comp_offset/ff_rc_high` |
 | comp_threshold | ss_hot | 12.25 mV | ≤ 100 mV | met | `signoff sim build/scratch/crossings.toml comp_offset --corner ss_hot --samples 0 --out build/crossings/comp_offset/ss_hot` |
+| comp_threshold_corners | ss_rc_low | 19.25 mV | ≤ 100 mV | met | `signoff sim build/scratch/crossings.toml comp_offset --corner ss_rc_low --samples 0 --out build/crossings/comp_offset/ss_rc_low` |
+| comp_threshold_corners | ff_rc_high | 6.25 mV | ≤ 100 mV | met | `signoff sim build/scratch/crossings.toml comp_offset --corner ff_rc_high --samples 0 --out build/crossings/comp_offset/ff_rc_high` |
+| comp_threshold_corners | ss_hot | 12.25 mV | ≤ 100 mV | met | `signoff sim build/scratch/crossings.toml comp_offset --corner ss_hot --samples 0 --out build/crossings/comp_offset/ss_hot` |
 
 ## Misses
 
