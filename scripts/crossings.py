@@ -136,8 +136,9 @@ def write(path, config, runs, found):
              "# Crossing corners", "",
              "In the locked corners slow devices run cold with high resistors and capacitors, and fast devices",
              "run hot with low ones. The crossing corners turn the resistors and capacitors the other way, and",
-             "also run slow devices hot. Each block's shortest bench runs once at each of them, outside CI, on",
-             f"the schematic. The configuration {config} includes signoff/adc10.toml and adds these corners:", ""]
+             "also run slow devices hot. Each block's shortest bench runs once at each of them, outside CI, with",
+             "every leaf as signoff/adc10.toml gives it, so the drawn leaves are extracted. The configuration",
+             f"{config} includes signoff/adc10.toml and adds these corners:", ""]
     lines += corner_table(config)
     lines += ["", "comp_offset runs its nominal devices only (`--samples 0`), so its row is judged here on that",
               "one run. A run that gave no figure is listed as failed with signoff's own words.", "",
