@@ -123,17 +123,17 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
        unity-gain frequency.
      - medium
      - The switch was measured in the frozen amplification phase with every load in place, and its
-       sizes stay (NMOS 4/0.15 um, PMOS 12/0.35 um with three fingers, both sides). In switch_pole its
-       resistance is 520 Ω at tt, 1926 Ω at ss, 318 Ω at ff and 685 Ω at ff_1v62, so it stays within
-       the 2 kΩ allowed at ss. The summing node holds 264 to 290 fF, of which 227 to 250 fF is the
-       amplifier input, so the pole lies at 1090, 313, 1727 and 834 MHz, 8.55 to 22.2 times the loop's
-       unity-gain frequency. The switch costs at most 6.7° of phase at the crossover (ss). ota_stb
-       keeps the switch in the loop.
-     - switch_pole and its row switch_pole (at least 3) at every corner, ``signoff sim
-       signoff/adc10.toml switch_pole --corner C`` on the extracted ota and the array's schematic:
-       unity-gain frequency 56.2, 36.6, 77.9 and 53.5 MHz and ratio 19.4, 8.55, 22.2 and 15.6 at tt,
-       ss, ff and ff_1v62. The crossover matches the "phi2 dm" line of ``signoff sim
-       signoff/adc10.toml ota_stb --corner C`` within 0.1% at every corner.
+       sizes stay (NMOS 4/0.15 um, PMOS 12/0.35 um with three fingers, both sides). Its resistance is
+       500 Ω at tt, 1905 Ω at ss, 296 Ω at ff and 660 Ω at ff_1v62, so it stays within the 2 kΩ
+       allowed at ss. Its pole lies at 1047, 294, 1712 and 799 MHz, and it costs 2.9, 6.5, 2.5 and
+       3.7° of phase at the crossover. In the first run, on the array's schematic, the summing node
+       held 264 to 290 fF, of which 227 to 250 fF is the amplifier input. ota_stb keeps the switch in
+       the loop.
+     - switch_pole and its row switch_pole (at least 3) at every corner, in the whole run of
+       signoff/adc10.toml with the array, ota, cmfb and bias extracted (clean-clone ``.ci/run`` of
+       revision 53c51da): unity-gain frequency 52.7, 33.8, 74.2 and 51.3 MHz and ratio 19.9, 8.69,
+       23.1 and 15.6 at tt, ss, ff and ff_1v62. In the first run the crossover matched the "phi2 dm"
+       line of ``signoff sim signoff/adc10.toml ota_stb --corner C`` within 0.1% at every corner.
    * - T2
      - The trim steps were measured by hand at tt only, so a step that turns negative at another corner
        or after extraction would go unseen, and the model needs the steps.
@@ -152,16 +152,15 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
        lag but does not show it.
      - medium
      - The switch was measured in the frozen hold phase with every load in place, and its sizes stay.
-       Its resistance is 521 Ω at tt, 1926 Ω at ss, 318 Ω at ff and 686 Ω at ff_1v62. In the loop it
-       drives the summing node (262 to 285 fF) in series with C3 and its plate (907 to 1163 fF), which
-       is 212 to 218 fF, so its pole lies at 1401, 387, 2306 and 1095 MHz. The estimate by hand took
-       the summing node alone and the schematic amplifier's crossover. At the hold crossover the switch
-       costs 4.1, 10.4, 3.3 and 4.8°. The switch from C3's other plate to the output has the same
-       sizes and is on in both phases, so it is in series in the same path and costs 5.0, 11.7, 3.9
-       and 5.8° more. Both lags are inside the hold margins of ota_stb (87.0° differential at ss). At
-       ss the ratio would fall to 3 only at about 3.5 kΩ.
-     - switch_pole_hold and its row hold_switch_pole (at least 3) at every corner, ``signoff sim
-       signoff/adc10.toml switch_pole_hold --corner C`` on the extracted ota and cmfb and the array's
-       schematic: hold crossover 102.0, 71.4, 131.6 and 92.4 MHz and ratio 13.7, 5.42, 17.5 and 11.8
-       at tt, ss, ff and ff_1v62. The crossover matches the "hold dm" line of ``signoff sim
+       Its resistance is 498 Ω at tt, 1898 Ω at ss, 295 Ω at ff and 658 Ω at ff_1v62. In the loop it
+       drives the summing node in series with C3 and its plate (212 to 218 fF in the first run), so
+       its pole lies at 1346, 362, 2281 and 1049 MHz. The estimate by hand took the summing node alone
+       and the schematic amplifier's crossover. At the hold crossover the switch costs 3.9, 10.1, 3.0
+       and 4.6°. The switch from C3's other plate to the output has the same sizes and is on in both
+       phases, so it is in series in the same path and costs 5.3, 12.8, 4.0 and 6.2° more. Both lags
+       are inside the hold margins of ota_stb (amp_pm_hold 68.45° worst, at ff). At ss the ratio
+       would fall to 3 only at about 3.5 kΩ.
+     - switch_pole_hold and its row hold_switch_pole (at least 3) at every corner, in the same whole
+       run: hold crossover 92.4, 64.8, 118.7 and 85.0 MHz and ratio 14.6, 5.58, 19.2 and 12.3 at tt,
+       ss, ff and ff_1v62. In the first run the crossover matched the "hold dm" line of ``signoff sim
        signoff/adc10.toml ota_stb --corner C`` within 0.05% at every corner.

@@ -26,45 +26,57 @@ the ten digits into the 10-bit code.
 
 ## Results
 
-The bias, the amplifier (ota) and the common-mode feedback (cmfb) are drawn, and every row of
-signoff/adc10.toml simulates their extracted netlists; the capacitor array is drawn and checked in
-signoff/mdac.toml but stays schematic in the converter rows (see signoff/pending). Every figure comes
-from the whole run `signoff run signoff/adc10.toml` in a clean-clone `.ci/run` whose circuits, logic
-and benches are those of this revision (bench and corner named in the row), except that the run was
-made before the bias had its layout key. On the extracted bias, bias_startup reads 0 us at tt and
-0.200 us at ss (`signoff sim signoff/adc10.toml bias_startup --corner tt`, and `--corner ss`); the
-other rows are not rerun on it yet.
+The bias, the amplifier (ota), the common-mode feedback (cmfb) and the capacitor array (mdac_array)
+are drawn, and every row of signoff/adc10.toml simulates their extracted netlists. The clock
+generator, the comparators and the sub-ADC front end are not drawn, so signoff labels the rows whose
+benches hold them as met on the schematic. The extracted column comes from the whole runs `signoff
+run` of signoff/adc10.toml, signoff/mdac.toml and signoff/core.toml in a clean-clone `.ci/run` of
+revision 53c51da (58.5 minutes, exit 0), whose circuits, logic and CI benches are those of this
+revision. The schematic column comes from `signoff sim signoff/adc10.toml BENCH --corner C
+--schematic` of the same circuits at the four corners. Each figure is the worst over the four
+corners, with its corner.
 
-| Row | Limit | tt | ss | ff | ff_1v62 | Bench |
-|---|---|---|---|---|---|---|
-| amp_gain, least local gain over ±0.8 V out | ≥ 72 dB | 104.14 | 102.47 | 99.56 | 90.59 | ota_dc |
-| amp_pm_dm, amplification phase | ≥ 55° | 95.44 | 101.43 | 91.16 | 92.73 | ota_stb |
-| amp_pm_cm, amplification phase | ≥ 45° | 73.51 | 81.80 | 69.05 | 74.13 | ota_stb |
-| amp_pm_hold, least of both in hold | ≥ 45° | 74.92 | 83.04 | 70.01 | 73.98 | ota_stb |
-| residue_settle, 1.6 V step to 0.78 mV | ≤ 100 ns | 44.8 | 74.7 | 32.6 | 36.2 | mdac_settle |
-| bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0 | 0.135 | 0 | 0.075 | bias_startup |
-| comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 16.25 (worst sample) | | | | comp_offset |
-| dc_error, eight inputs, trim code 16 | ≤ 2 LSB | 0.76 | 0.76 | 1.56 | 0.56 | adc_dc |
-| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 1 | | | | adc_tt |
-| power, all pins, logic as transistors | ≤ 1.5 mW | 0.981 | | | | adc_tt |
-| phase_gap (project row), least non-overlap | ≥ 2 ns | 2.56 | 3.69 | 2.06 | 2.33 | clkgen_phases |
-| trim_monotonic (project row), least trim step | ≥ 0 % | 0.0470 | 0.0533 | 0.0415 | 0.0413 | trim_steps |
-| phase_lead (project row), top plate before bottom plate | ≥ 0.1 ns | 1.53 | 2.27 | 1.21 | 1.30 | clkgen_phases |
-| logic_bench and logic_reset | 0 | 0 and 0 | | | | logic_sim |
+| Row | Limit | Schematic, worst | Extracted, worst | Bench |
+|---|---|---|---|---|
+| amp_gain, least local gain over ±0.8 V out | ≥ 72 dB | 90.48 (ff_1v62) | 90.28 (ff_1v62) | ota_dc |
+| amp_pm_dm, amplification phase | ≥ 55° | 93.01 (ff) | 89.21 (ff) | ota_stb |
+| amp_pm_cm, amplification phase | ≥ 45° | 71.51 (ff) | 68.09 (ff) | ota_stb |
+| amp_pm_hold, least of both in hold | ≥ 45° | 72.96 (ff) | 68.45 (ff) | ota_stb |
+| residue_settle, 1.6 V step to 0.78 mV | ≤ 100 ns | 71.56 (ss) | 72.72 (ss) | mdac_settle |
+| core_settle (signoff/mdac.toml), core and bias alone | ≤ 100 ns | | 72.49 (ss) | benches/core_settle.sp |
+| placed_settle (signoff/core.toml), placed core | ≤ 100 ns | | 71.30 (ss) | benches/core_settle.sp |
+| bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0.135 (ss) | 0.200 (ss) | bias_startup |
+| comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 16.25 (sample 4) | not drawn | comp_offset |
+| comp_threshold_corners (project row), 16 samples at ss, ff, ff_1v62 | ≤ 100 mV | 29.25 (ss, sample 4) | not drawn | comp_offset |
+| dc_error, eight inputs, trim code 17 | ≤ 2 LSB | not run | 2.0 (ff_1v62, 0.2 V) | adc_dc |
+| main_typical, logic as kit-cell transistors | ≤ 2 LSB | not run | 0 (tt) | adc_tt |
+| power, all pins, logic as transistors | ≤ 1.5 mW | not run | 0.977 (tt) | adc_tt |
+| phase_gap (project row), least non-overlap | ≥ 2 ns | 2.04 (ff) | not drawn | clkgen_phases |
+| phase_gap_max (project row), largest non-overlap | ≤ 5 ns | 3.76 (ss) | not drawn | clkgen_phases |
+| phase_lead (project row), top plate before bottom plate | ≥ 0.1 ns | 1.22 (ff) | not drawn | clkgen_phases |
+| trim_monotonic (project row), least trim step | ≥ 0 % | 0.0417 (ff) | 0.0306 (ff_1v62) | trim_steps |
+| switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.84 (ss) | 8.69 (ss) | switch_pole |
+| hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 4.99 (ss) | 5.58 (ss) | switch_pole_hold |
+| logic_bench and logic_reset | 0 | 0 and 0 (RTL, no corners) | | logic_sim |
 
-comp_offset's nominal corners are 2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62
-(`signoff sim` of the same bench). main_typical reads codes 128, 544 and 927 for -0.6, 0.05 and 0.65 V
-(ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the vrefp and vrefn pins draw at most 0.38 uA
-DC and vcm at most 0.05 uA. On the extracted bias, ota, cmfb and mdac_array alone, with ideal phases
-and the sub-ADC's load as capacitors (benches/core_settle.sp), core_settle in signoff/mdac.toml reads
-37.5, 63.7, 25.9 and 31.4 ns at tt, ss, ff and ff_1v62 (`signoff run signoff/mdac.toml --only
-pex,spec -v`). Still open: model_agreement and dnl_trimmed (no model yet), the
-logic's flow rows, and the rest of signoff/pending.
+The rows of the undrawn blocks (comparators, clock generator) come from the whole run, on their
+schematics. The converter rows were not run on the whole schematic at this revision; they run only
+in CI with the drawn leaves extracted. main_typical reads codes 128, 544 and 928 for -0.6, 0.05 and
+0.65 V (ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the vrefp and vrefn pins draw at most
+0.47 uA DC and vcm at most 0.07 uA. dc_error holds, but at its limit at ff_1v62 with 0.2 V (code 642
+against 640), and at 1.24 LSB with 0.509 V at tt, ff and ff_1v62, so the 1 LSB of margin that the
+design aims for is not there at every corner (signoff/pending). comp_offset's nominal corners are
+2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62 (`signoff sim` of the same bench). Still
+open: model_agreement and dnl_trimmed (no model yet), the logic's flow rows, and the rest of
+signoff/pending.
 
-Between neighbouring trim codes C1 moves by 0.047% to 0.061% at tt (0.048% in the bridged bits,
-0.061% where the bridge hands over to the direct bits), over -0.795% to +0.734% of C2, and C1 is
-within 0.001% of C2 at code 16 (trim_steps, schematic array). The crossing corners are recorded in
-doc/crossings.md (`make crossings`); every block meets its rows there.
+The production trim code 17 is the code at which trim_steps puts C1 nearest C2 on the extracted
+array at tt, averaged over both halves (-0.010%). On the extracted array the trim steps are 0.031%
+to 0.068% over the four corners, monotonic at each, and C1 is 0.08 to 0.10% below C2 at code 16
+(`signoff sim signoff/adc10.toml trim_steps --corner C`; doc/layout.md has the table). On the
+schematic they are 0.042% to 0.067%, with C1 within 0.001% of C2 at code 16 at tt. The crossing corners
+are recorded in doc/crossings.md (`make crossings`, drawn leaves extracted); all 33 figures meet
+their rows there.
 
 ## Layout
 
@@ -105,7 +117,7 @@ CMFB clocked, one corner).
 |---|---|
 | xschem/ | leaf schematics and symbols: bias, ota, cmfb, mdac_array, comp, subadc_front, clkgen |
 | spice/ | upper levels mdac, subadc, adc10, and the d_cosim wrapper of the logic |
-| layout/ | Magic Tcl scripts of the drawn leaves and their make rules |
+| layout/ | Magic Tcl scripts of the drawn leaves and of the core's placement |
 | rtl/ | adc10_ctrl, adc10_correct, adc10_logic |
 | benches/ | ngspice testbenches |
 | adc10/ | measurement code (settling, gain, phase margin, code error) and the conversion bench |
@@ -116,7 +128,8 @@ CMFB clocked, one corner).
 
 ## Bench run times
 
-Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on this machine:
+Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on this machine unless
+the row names the whole run:
 
 | Bench | CPU time | Budget |
 |---|---|---|
@@ -130,8 +143,8 @@ Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on th
 | mdac_settle of signoff/mdac.toml (benches/core_settle.sp) | 44 s | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
 | trim_steps | 40 s (32 codes) | 1 min |
-| adc_dc | 4.0 min an input (240 s user time of `signoff sim` at vin = 0.2 V) | 2 min an input (missed) |
-| adc_tt | three runs of one input each, in parallel, about 25 min each | 12 min (missed) |
+| adc_dc | 4.7 min an input (282 s user time of `signoff sim` at vin = 0.2 V, extracted array) | 2 min an input (missed) |
+| adc_tt | three runs of one input each, in parallel, about 31 min each (whole run of 53c51da) | 12 min (missed) |
 | logic_sim | 1 s | 1 min |
 
 Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at tt

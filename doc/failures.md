@@ -71,7 +71,7 @@ The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a 
 - **Generator call form.** `magic::gencell` takes the device parameters as separate key and value words, and stops with "wrong # args" when they are given as one list. The script calls `magic::gencell_makecell`, which returns the generated cell's name, and places every instance with `getcell` at the gate or capacitor centre, so both halves can be mirrored by coordinates alone.
 - **Metal1 area at the gate contacts (met1.6 in Magic, m1.6 in KLayout).** The kit cells carry a metal1 pad of 0.29 × 0.23 um on every gate contact, which is under the 0.083 um² minimum when no wire lands on it. Only one gate contact of each device is wired, so 672 (Magic) and 224 (KLayout) places failed. We lengthened every pad outwards to 0.29 × 0.31 um, which keeps 0.16 um from the source/drain metal.
 - **Port labels on vias.** Labels placed at the first connection of a track were moved by Magic from metal2 to via2. Every track now runs 1 um past its last connection, and its label sits there on plain metal2.
-- **Extracted array moves the interstage gain (open).** With the array's layout key in signoff/adc10.toml, `signoff sim signoff/adc10.toml adc_dc --corner tt` read codes 14, 519 and 1009 for -0.781, 0.012 and 0.779 V (1.84, 0.68 and 1.56 LSB) at trim code 16, against 0.76 LSB worst on the schematic. The extraction adds about 48 fF from each summing node to the C1 bottom plates, 47 fF to the C2 bottom plates and 16 fF to vcm. The converter rows keep the array's schematic until the trim code is searched on the extracted array. mdac_settle on the extracted core also holds the output at -0.776 V in place of -0.803 V before the step, which is not traced yet.
+- **Extracted array moved the interstage gain.** With the array's layout key in signoff/adc10.toml, `signoff sim signoff/adc10.toml adc_dc --corner tt` read codes 14, 519 and 1009 for -0.781, 0.012 and 0.779 V (1.84, 0.68 and 1.56 LSB) at trim code 16, against 0.76 LSB worst on the schematic. Two causes were found in the extracted netlist: trim wires coupled past the bridge, so C1 sat 0.41 to 0.47% under C2 at code 16 and the trim was not monotonic, and the residue wire coupled 4.9 fF straight into the summing node, outside C2, which takes the input's gain 0.24% low whatever the trim (each has its own entry in this section). With both mended and trim code 17 the same run reads 12 and 1010 at the two end inputs, as the schematic does. mdac_settle on the extracted core also held the output at -0.776 V in place of -0.803 V before the step in that first run, which was not traced.
 - **Trim-step bench on the extracted array.** The operating point of trim_steps failed over to a transient one with the extracted array, with dynamic and true gmin stepping and source stepping all failing. Its ideal virtual grounds had a gain of 1e8, and the wiring capacitors of the extracted netlist reorder the sparse solver's pivots, so the nearly singular matrix failed to factor. A gain of 1e6 (2.3 ppm of each charge left on the summing node) converges directly, and gives the schematic's figures unchanged.
 - **Bias n-well notches (nwell.2a, and hvi.5 in Magic).** The common n-well of the bias PMOS row was first drawn to the 7.84 um height of a 6/1 um device cell with gate contacts on one side only. With contacts on both sides the cell's own well is 8.19 um tall, so the device wells stood 0.175 um out of the common one at both ends, and the 0.4 um gaps between neighbours gave four notches in KLayout and Magic (`signoff run signoff/mdac.toml --only drc,lvs,pex`). The common n-well now spans 8.7 to 16.94 um and covers every device well.
 - **Trim not monotonic after extraction.** On the extracted array, trim_steps at tt read bit 0 as 0.093% (p) and 0.117% (n), bit 1 as barely more than bit 0, and bit 2 as less than bits 0 and 1 together, so the step from code 3 to 4 was -0.026% and -0.016%. The handover to bit 3 jumped 0.17%, and C1 sat 0.41% and 0.47% below C2 at code 16. The extracted netlist showed the causes. The bit 0 track ran beside the copy's bridge track (5.2 fF, which reaches the top plate through the copy's bridge capacitor), every trim vertical crossed the summing node's track (about 0.2 fF a bit), and the bridge track carried 26 fF of wiring, which shrank the bridged bits by a third. The n half's columns also put x and the bridge on adjacent verticals (2.4 fF). The channel was reordered with the floating nets low and vcm shields between them and the driven nets, x runs on metal1 under the trim switches, a partial screen lets the bridge track face the top plate for a set length to make up for its wiring, and the n half's verticals were mirrored. trim_steps now reads 0.024 to 0.070% a step over the four corners (doc/layout.md has the table).
