@@ -11,45 +11,7 @@ cellname create mdac
 load mdac
 
 # DRAWING HELPERS
-proc grid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    square m2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    square m2 $x $y 0.2
-    square m3 $x $y 0.2
-    square via2 $x $y 0.14
-}
-
-proc via3 {x y} {
-    square m3 $x $y 0.25
-    square m4 $x $y 0.25
-    square via3 $x $y 0.16
-}
-
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
+source layout/draw.tcl
 
 # Metal4 drop from a wire down to a metal1 strip or a metal2 track
 proc drop {x y bottom} {
@@ -58,7 +20,17 @@ proc drop {x y bottom} {
     via3 $x $y
 }
 
-proc pin {name layer x y} {
+# Metal2 from (x1, y1) to a metal3 column, down it, and metal2 on to (x2, y2)
+proc jog {x1 y1 column x2 y2} {
+    hwire m2 $x1 $column $y1 0.3
+    via2 $column $y1
+    vwire m3 $column $y1 $y2 0.4
+    via2 $column $y2
+    hwire m2 $column $x2 $y2 0.3
+}
+
+# Port label on a small pad of its own metal
+proc pad_pin {name layer x y} {
     square $layer $x $y 0.1
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $name c $layer
@@ -170,19 +142,11 @@ set cmc_x -45.0
 set vbn_x -45.8
 lassign [amp -19.5 1.775] x y1
 lassign [cm -1.1 0.9] xc y2
-hwire m2 $x $cmc_x $y1 0.3
-via2 $cmc_x $y1
-vwire m3 $cmc_x $y1 $y2 0.4
-via2 $cmc_x $y2
-hwire m2 $cmc_x $xc $y2 0.3
+jog $x $y1 $cmc_x $xc $y2
 
 lassign [amp -5.655 -2.775] x y1
 lassign [cm -6.4 2.1] xc y2
-hwire m2 $x $vbn_x $y1 0.3
-via2 $vbn_x $y1
-vwire m3 $vbn_x $y1 $y2 0.4
-via2 $vbn_x $y2
-hwire m2 $vbn_x $xc $y2 0.3
+jog $x $y1 $vbn_x $xc $y2
 
 # VCM
 # The array's vcm track is carried past its outer end and up the array's edge to the CMFB's track.
@@ -214,17 +178,17 @@ set phase_pins {
     dacp 56.68 80.85  dacpb -54.49 81.45  dacn -56.28 79.65  dacnb 54.41 80.25
     dacz -51.19 78.45  daczb -52.15 79.05
 }
-foreach {name layer x y} $array_pins {pin $name $layer $x $y}
+foreach {name layer x y} $array_pins {pad_pin $name $layer $x $y}
 foreach {name y} $amp_pins {
     lassign [amp 0 $y] x y
-    pin $name m2 $x $y
+    pad_pin $name m2 $x $y
 }
-foreach {name x y} $trim_pins {pin $name m2 $x $y}
+foreach {name x y} $trim_pins {pad_pin $name m2 $x $y}
 foreach {name y} $cmfb_pins {
     lassign [cm 0 $y] x y
-    pin $name m2 $x $y
+    pad_pin $name m2 $x $y
 }
-foreach {name x y} $phase_pins {pin $name m2 $x $y}
+foreach {name x y} $phase_pins {pad_pin $name m2 $x $y}
 
 # OUTPUT
 select top cell
