@@ -1,5 +1,6 @@
 """Whole-converter benches: DC inputs through the transistor macro, codes read from its outputs."""
 
+import math
 import os
 import re
 import subprocess
@@ -10,15 +11,22 @@ from adc10 import codes, oplog
 
 PERIOD = 250e-9
 FRAME = 16 * PERIOD
-RELEASE = 180e-9               # reset released in the low half before the first edge
-FIRST_EDGE = 250e-9
-SETTLE_FRAMES = 1              # valid stays low for this frame after reset
 TT_INPUTS = (-0.6, 0.05, 0.65)
+
+# The first frame after reset is valid, so reset is held for 1 us with the clock running while
+# the CMFB settles, and released in the low half before the edge that starts cycle 1.
+RELEASE = 1180e-9
+FIRST_EDGE = 1250e-9
 
 
 def frame_start(frame):
     """Time of the edge that starts cycle 1 of a frame (1, 2, ...)."""
     return FIRST_EDGE + (frame - 1) * FRAME
+
+
+def decision_edges(frame):
+    """Rising edges at which the logic registers D1 to D10 of a frame."""
+    return [frame_start(frame) + number * PERIOD for number in range(1, 11)]
 
 
 def trim_code(root):
@@ -30,10 +38,9 @@ def trim_code(root):
 
 def input_source(inputs):
     """Differential input as a PWL: each input is sampled in its own valid frame and changes after sampling."""
-    first_valid = SETTLE_FRAMES + 1
     points = [(0, inputs[0])]
     for index, value in enumerate(inputs[1:], start=1):
-        change = frame_start(first_valid + index - 1) + PERIOD
+        change = frame_start(index) + PERIOD
         points += [(change, inputs[index - 1]), (change + 2e-9, value)]
     return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
 
@@ -62,15 +69,27 @@ def cosim_wrapper(root, folder):
     return path
 
 
+DECISION_READ = 1e-9           # before the edge that registers a decision
+
 CMC_NODE = "xanalog.xmdac.cmc"
 CMC_TOLERANCE = 0.05           # V
 CMC_BAND = 0.01                # V, around its level at the first valid sample
 
 
+def power_window(inputs):
+    """Sixteen cycles with the make-up of a frame: ten converting, six tracking.
+
+    With one input the window takes the last two reset cycles as tracking cycles 15 and 0, because
+    the run holds no whole frame after the CMFB has settled. With more, it is the second frame.
+    """
+    if len(inputs) == 1:
+        return frame_start(1) - 2 * PERIOD, frame_start(1) + 14 * PERIOD
+    return frame_start(2) - 5 * PERIOD, frame_start(2) + 11 * PERIOD
+
+
 def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_start=None):
-    frames = SETTLE_FRAMES + len(inputs)
-    stop = frame_start(frames) + 11 * PERIOD + 200e-9
-    first_valid = frame_start(SETTLE_FRAMES + 1) + 11 * PERIOD
+    window = power_window(inputs)
+    stop = max(frame_start(len(inputs)) + 11 * PERIOD + 200e-9, window[1] + 50e-9)
     lines = [
         f"* whole converter, {logic} logic, inputs {' '.join(map(str, inputs))}",
         f'.include "{header}"',
@@ -133,13 +152,13 @@ def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_sta
     probe = f" v({CMC_NODE})" if cmc_start is not None else ""
     lines += [
         ".save v(valid) " + " ".join(f"v(dout{bit})" for bit in range(10))
-        + " v(vrefp) v(vrefn) v(vcm) i(vdda) i(vddd) i(vrp) i(vrn) i(vcmsrc)" + probe,
+        + " v(dp) v(dn) v(vrefp) v(vrefn) v(vcm) i(vdda) i(vddd) i(vrp) i(vrn) i(vcmsrc)" + probe,
         ".control",
         "run",
         f"let half = {high / 2}",
     ]
     if cmc_start is not None:
-        sample = frame_start(SETTLE_FRAMES + 1) + PERIOD / 2
+        sample = frame_start(1) + PERIOD / 2
         lines += [
             f"meas tran cmc_initial find v({CMC_NODE}) at=0",
             f"meas tran cmc_sampled find v({CMC_NODE}) at={sample:.6g}",
@@ -152,7 +171,10 @@ def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_sta
             f"let tread = tvalid{number} + 100n",
         ]
         lines += [f"meas tran frame{number}_bit{bit} find v(dout{bit}) at=$&tread" for bit in range(10)]
-    window = (first_valid - FRAME, first_valid) if len(inputs) == 1 else (first_valid, first_valid + FRAME)
+        for digit, edge in enumerate(decision_edges(number), start=1):
+            before = edge - DECISION_READ
+            lines += [f"meas tran frame{number}_dp{digit} find v(dp) at={before:.6g}",
+                      f"meas tran frame{number}_dn{digit} find v(dn) at={before:.6g}"]
     lines += [
         f"let power = -{high}*i(vdda) - {high}*i(vddd) - v(vrefp)*i(vrp) - v(vrefn)*i(vrn) - v(vcm)*i(vcmsrc)",
         f"meas tran power_w avg power from={window[0]:.6g} to={window[1]:.6g}",
@@ -173,6 +195,21 @@ def value(text, name):
         return float(found[-1])
     except ValueError:
         raise SystemExit(f"convert: {name} = {found[-1]} is not a number")
+
+
+def decision(plus, minus, high):
+    """Digit from the comparator outputs dp and dn, as the logic decodes them (both high counts as 0)."""
+    for name, level in (("dp", plus), ("dn", minus)):
+        if not math.isfinite(level) or 0.2 * high < level < 0.8 * high:
+            raise ValueError(f"{name} = {level} V is neither low nor high")
+    high_plus, high_minus = plus > high / 2, minus > high / 2
+    return 1 if high_plus and not high_minus else -1 if high_minus and not high_plus else 0
+
+
+def frame_digits(text, number, high):
+    """D1 to D10 of a frame from the levels read before the edges that register them."""
+    return [decision(value(text, f"frame{number}_dp{digit}"), value(text, f"frame{number}_dn{digit}"), high)
+            for digit in range(1, 11)]
 
 
 def cmc_started(text, cmc_start):
@@ -211,6 +248,18 @@ def report(folder, inputs, high, cmc_start=None):
         print(f"vin_v = {vin}")
         print(f"code = {measured}")
         print(f"error_lsb = {abs(codes.error_lsb(measured, vin)):.3f}")
+
+        # The digits trace an error to its cycle. They judge no row, so a reading that cannot be
+        # decoded, or that gives another code than the logic put out, is printed as a note.
+        try:
+            found = frame_digits(text, number, high)
+        except ValueError as error:
+            print(f"# digits of frame {number} not read: {error}")
+            continue
+        if codes.code(found) != measured:
+            print(f"# digits {found} give code {codes.code(found)}, the logic put out {measured}")
+        for digit, found_digit in enumerate(found, start=1):
+            print(f"digit{digit} = {found_digit}")
     print(f"power_mw = {value(text, 'power_w') * 1e3:.4f}")
     for pin in ("ivrefp", "ivrefn", "ivcm"):
         print(f"{pin}_ua = {-value(text, pin) * 1e6:.4f}")

@@ -1,4 +1,5 @@
-clkgen_phases: non-overlap gaps and top-plate lead of the switch phases
+clkgen_phases: non-overlap gaps, top-plate lead and the strobe's place in the hold phase
+.include ../spice/subadc.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -23,7 +24,7 @@ xclkgen vddd vssd clk trk first en1 en2 dp dn c1 c1b c2 c2b
 + p1a p1ab p2a p2ab p1d p1db ptd ptdb pta ptab pcv pcvb dacp dacpb dacn dacnb dacz daczb
 + sel selb strobe clkgen
 
-* LOADS: the switch array at mid-scale and the comparators' strobe inputs
+* LOADS: the switch array at mid-scale and the sub-ADC
 vinp vinp 0 0.9
 vinn vinn 0 0.9
 vrefp vrefp 0 1.3
@@ -38,16 +39,18 @@ vt3 trim3 0 0
 vt4 trim4 0 {vdd}
 xarray vdda vssa vinp vinn vrefp vrefn vcm xp xn outp outn trim0 trim1 trim2 trim3 trim4
 + p1a p1ab p2a p2ab p1d p1db ptd ptdb pta ptab pcv pcvb dacp dacpb dacn dacnb dacz daczb mdac_array
-cstrobe strobe 0 40f
-csel sel 0 20f
-cselb selb 0 20f
+xsubadc vdda vssa vinp vinn outp outn sel selb strobe sdp sdpb sdn sdnb subadc
+cdp sdp 0 20f
+cdpb sdpb 0 20f
+cdn sdn 0 20f
+cdnb sdnb 0 20f
 cc1 c1 0 10f
 cc1b c1b 0 10f
 cc2 c2 0 10f
 cc2b c2b 0 10f
 
 .tran 0.02n 520n
-.save v(vddd) v(p1a) v(p2a) v(p1d) v(pcv) v(ptd) v(pta) v(dacp) v(strobe) v(clk)
+.save v(vddd) v(p1a) v(p2a) v(p1d) v(pcv) v(ptd) v(pta) v(dacp) v(strobe) v(clk) v(xsubadc.xcompp.evaluate) v(xsubadc.xcompn.evaluate)
 .control
 run
 let mid = 0.5*v(vddd)[1]
@@ -89,7 +92,20 @@ end
 if lead_hold lt lead_ns
   let lead_ns = lead_hold
 end
-let strobe_after_ns = 1e9*(strobe_on - vecmax(pcv_off))
-print gap_ns gap_max_ns lead_ns strobe_after_ns
+* STROBE where each comparator's latch starts to evaluate, in the first hold phase
+meas tran upper_on when v(xsubadc.xcompp.evaluate)=$&mid rise=1 td=$&p1d_on
+meas tran lower_on when v(xsubadc.xcompn.evaluate)=$&mid rise=1 td=$&p1d_on
+let evaluate_first = upper_on
+let evaluate_last = upper_on
+if lower_on lt evaluate_first
+  let evaluate_first = lower_on
+end
+if lower_on gt evaluate_last
+  let evaluate_last = lower_on
+end
+let strobe_after_hold_ns = 1e9*(evaluate_first - p1d_on)
+let strobe_after_amplify_ns = 1e9*(evaluate_first - p2a_off)
+let strobe_lead_ns = 1e9*(p1d_off - evaluate_last)
+print gap_ns gap_max_ns lead_ns strobe_after_hold_ns strobe_after_amplify_ns strobe_lead_ns
 .endc
 .end

@@ -88,15 +88,15 @@ meas tran rtl_code3 find rtl at=11100n
 meas tran rtl_code4 find rtl at=15100n
 meas tran rtl_code5 find rtl at=19100n
 meas tran rtl_code6 find rtl at=23100n
-meas tran gates_before find gates at=6990n
-meas tran rtl_before find rtl at=6990n
+meas tran gates_before find gates at=2990n
+meas tran rtl_before find rtl at=2990n
 let code_errors = (abs(gates_code3 - 0) gt 0.5) + (abs(gates_code4 - 1023) gt 0.5)
 + + (abs(gates_code5 - 511) gt 0.5) + (abs(gates_code6 - 592) gt 0.5)
 let view_mismatches = (abs(gates_code3 - rtl_code3) gt 0.5) + (abs(gates_code4 - rtl_code4) gt 0.5)
 + + (abs(gates_code5 - rtl_code5) gt 0.5) + (abs(gates_code6 - rtl_code6) gt 0.5)
 + + (abs(gates_before) gt 0.5) + (abs(rtl_before) gt 0.5)
 
-* valid: first pulse in frame 2, one cycle wide, the fourth in frame 5
+* valid: first pulse in frame 1, one cycle wide, the fourth in frame 4
 * the error figures add both views
 meas tran gates_valid_first when v(valid)=$&half rise=1
 meas tran rtl_valid_first when v(rvalid)=$&half rise=1
@@ -104,8 +104,8 @@ meas tran gates_valid_last when v(valid)=$&half rise=4
 meas tran rtl_valid_last when v(rvalid)=$&half rise=4
 meas tran gates_valid_width trig v(valid) val=$&half rise=1 targ v(valid) val=$&half fall=1
 meas tran rtl_valid_width trig v(rvalid) val=$&half rise=1 targ v(rvalid) val=$&half fall=1
-let gates_valid_delay_ns = 1e9*(gates_valid_first - 7u)
-let rtl_valid_delay_ns = 1e9*(rtl_valid_first - 7u)
+let gates_valid_delay_ns = 1e9*(gates_valid_first - 3u)
+let rtl_valid_delay_ns = 1e9*(rtl_valid_first - 3u)
 let valid_period_error_ns = 1e9*(abs(gates_valid_last - gates_valid_first - 12u) + abs(rtl_valid_last - rtl_valid_first - 12u))
 let valid_width_error_ns = 1e9*(abs(gates_valid_width - 250n) + abs(rtl_valid_width - 250n))
 

@@ -3,72 +3,75 @@ ota_dc: local DC gain of the amplifier across the output range, in the real loop
 .include ../spice/mdac.spice
 
 * SUPPLIES
-vdda vdda 0 {vdd}
-vssa vssa 0 0
+* Every source hangs from vssa, which sits 0.9 V below the simulator's ground, so the summing
+* nodes solve within a few mV of 0 V and are resolved to a few nV. At 0.9 V reltol would allow
+* 0.9 uV, ten times the input step that a 10 mV output step makes.
+vdda vdda vssa {vdd}
+vssa vssa 0 -0.9
 
 * INPUTS AND REFERENCES
-vsp sp 0 0.9
+vsp sp vssa 0.9
 rsp sp vinp 1k
-vsn sn 0 0.9
+vsn sn vssa 0.9
 rsn sn vinn 1k
-vrp rp 0 1.3
+vrp rp vssa 1.3
 rrp rp vrefp 200
-vrn rn 0 0.5
+vrn rn vssa 0.5
 rrn rn vrefn 200
-vcmsrc cm 0 0.9
+vcmsrc cm vssa 0.9
 rcm cm vcm 200
 
 * TRIM at code 16
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 0 {vdd}
+vt0 trim0 vssa 0
+vt1 trim1 vssa 0
+vt2 trim2 vssa 0
+vt3 trim3 vssa 0
+vt4 trim4 vssa {vdd}
 
 * PHASES FROZEN AS IN PHI2, 50 Ohm drivers
-vp1a sp1a 0 0
+vp1a sp1a vssa 0
 rp1a sp1a p1a 50
-vp1ab sp1ab 0 {vdd}
+vp1ab sp1ab vssa {vdd}
 rp1ab sp1ab p1ab 50
-vp2a sp2a 0 {vdd}
+vp2a sp2a vssa {vdd}
 rp2a sp2a p2a 50
-vp2ab sp2ab 0 0
+vp2ab sp2ab vssa 0
 rp2ab sp2ab p2ab 50
-vp1d sp1d 0 0
+vp1d sp1d vssa 0
 rp1d sp1d p1d 50
-vp1db sp1db 0 {vdd}
+vp1db sp1db vssa {vdd}
 rp1db sp1db p1db 50
-vpcv spcv 0 {vdd}
+vpcv spcv vssa {vdd}
 rpcv spcv pcv 50
-vpcvb spcvb 0 0
+vpcvb spcvb vssa 0
 rpcvb spcvb pcvb 50
-vptd sptd 0 0
+vptd sptd vssa 0
 rptd sptd ptd 50
-vptdb sptdb 0 {vdd}
+vptdb sptdb vssa {vdd}
 rptdb sptdb ptdb 50
-vpta spta 0 0
+vpta spta vssa 0
 rpta spta pta 50
-vptab sptab 0 {vdd}
+vptab sptab vssa {vdd}
 rptab sptab ptab 50
-vdacp sdacp 0 0
+vdacp sdacp vssa 0
 rdacp sdacp dacp 50
-vdacpb sdacpb 0 {vdd}
+vdacpb sdacpb vssa {vdd}
 rdacpb sdacpb dacpb 50
-vdacn sdacn 0 0
+vdacn sdacn vssa 0
 rdacn sdacn dacn 50
-vdacnb sdacnb 0 {vdd}
+vdacnb sdacnb vssa {vdd}
 rdacnb sdacnb dacnb 50
-vdacz sdacz 0 {vdd}
+vdacz sdacz vssa {vdd}
 rdacz sdacz dacz 50
-vdaczb sdaczb 0 0
+vdaczb sdaczb vssa 0
 rdaczb sdaczb daczb 50
-vc1 sc1 0 {vdd}
+vc1 sc1 vssa {vdd}
 rc1 sc1 c1 50
-vc1b sc1b 0 0
+vc1b sc1b vssa 0
 rc1b sc1b c1b 50
-vc2 sc2 0 0
+vc2 sc2 vssa 0
 rc2 sc2 c2 50
-vc2b sc2b 0 {vdd}
+vc2b sc2b vssa {vdd}
 rc2b sc2b c2b 50
 
 * DEVICE UNDER TEST
@@ -79,17 +82,17 @@ xmdac vdda vssa vinp vinn vrefp vrefn vcm outp outn vbn vbcn vbp vbcp
 
 * COMPARATOR INPUTS
 * the sub-ADC selects the residue and its comparators sit in reset, as in the amplification phase
-vsel ssel 0 {vdd}
+vsel ssel vssa {vdd}
 rsel ssel sel 50
-vselb sselb 0 0
+vselb sselb vssa 0
 rselb sselb selb 50
-vstrobe sstrobe 0 0
+vstrobe sstrobe vssa 0
 rstrobe sstrobe strobe 50
 xsubadc vdda vssa vinp vinn outp outn sel selb strobe sdp sdpb sdn sdnb subadc
-csdp sdp 0 20f
-csdpb sdpb 0 20f
-csdn sdn 0 20f
-csdnb sdnb 0 20f
+csdp sdp vssa 20f
+csdpb sdpb vssa 20f
+csdn sdn vssa 20f
+csdnb sdnb vssa 20f
 
 * OUTPUT LEVEL
 * An inverting network of kit poly resistors (about 0.9 MOhm each) around each side sets the
@@ -113,7 +116,7 @@ rcmp outp ocm 20meg
 rcmn outn ocm 20meg
 vshift ocm cmset dc 0.1
 rcmc cmset xmdac.cmc 10meg
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xmdac.xp)=0.9 v(xmdac.xn)=0.9
+.nodeset v(outp)=0 v(outn)=0 v(xmdac.xp)=0 v(xmdac.xn)=0
 
 .option reltol=1e-6 vntol=1e-9
 .control

@@ -164,3 +164,33 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
        run: hold crossover 92.4, 64.8, 118.7 and 85.0 MHz and ratio 14.6, 5.58, 19.2 and 12.3 at tt,
        ss, ff and ff_1v62. In the first run the crossover matched the "hold dm" line of ``signoff sim
        signoff/adc10.toml ota_stb --corner C`` within 0.05% at every corner.
+   * - L1
+     - The comparator strobe rose 0.23 to 0.71 ns after p1d crossed mid-rail, so the comparators
+       decided while p1d pulled the residue by about kappa (D Vref - r). In a copy of mdac_settle
+       with the real clock generator and sub-ADC at tt the residue was kicked by -0.25 V and the
+       upper comparator decided 0 on 0.2547 V against its 0.2 V threshold.
+     - high
+     - The strobe now comes late in the hold phase. The clock generator's strobe delay (R21, C21)
+       is about 50 ns, a pull-up restores its node in every high half, and ld ends the strobe with
+       the hold phase. In ``signoff sim signoff/adc10.toml clkgen_phases --corner tt`` the latches
+       evaluate 49.5 ns after p1d closes and 71.2 ns before it opens.
+     - strobe_after_hold, strobe_after_amplify and strobe_lead in clkgen_phases at every corner. The
+       kick bench with residues 30 mV either side of each threshold is not built yet (listed).
+   * - L2
+     - The tracking decode took first and the delayed clock ckbd into one NAND. first rose at the
+       cycle 1 edge while ckbd still stood high, so ptd and ptdb glitched for 0.9 ns during tracking.
+     - medium
+     - The tracking NANDs now take firstd, whose delay is longer than that of ckbd.
+     - make clkgen-frame (outside CI) counts glitches on every phase line over reset and a whole
+       frame. At tt it finds none on ptd, and 17 dips on pcv and pcvb between phases that are not
+       yet traced (listed). No glitch row runs in CI yet.
+   * - L3
+     - CI took 45.5 minutes on 8 cores and about 240 CPU-minutes for signoff/adc10.toml alone, and
+       every converter run simulated a frame after reset that it threw away.
+     - high
+     - The lock lists main_typical and power first, so adc_tt starts at once. Reset holds the
+       sequencer in tracking with the CMFB clocked, and the first frame after reset is valid. An
+       adc_dc run at tt took 365 CPU-seconds in place of 565 on the same loaded machine.
+     - CI time and its CPU total in the README, from the clean-clone run; ci_time stays listed
+       while either is over its aim.
+

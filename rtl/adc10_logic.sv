@@ -16,7 +16,6 @@ module adc10_logic (
 
     logic [3:0]  cycle;
     logic [10:0] sum;
-    logic        settled;       // a whole frame has passed since reset
     logic        ready;         // the chain holds a whole frame
 
     adc10_ctrl ctrl (
@@ -29,23 +28,17 @@ module adc10_logic (
 
     assign ready = cycle == 4'd11;
 
-    // SETTLING FRAME
-    // The first frame after reset samples while the common-mode loop is still settling, so it
-    // gives no valid. The next frame samples from cycle 11 of the first, 2.5 us after its first edge.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            settled <= 1'b0;
-        else if (ready)
-            settled <= 1'b1;
-
     // OUTPUT REGISTER
+    // The first frame after reset is valid, so the common-mode loop must settle during reset. Reset
+    // holds the sequencer in tracking while the clock generator keeps clocking the CMFB, and rst_n
+    // must be held low with clk running for at least 1 us (four cycles) at power-up.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             valid <= 1'b0;
             dout <= 10'd0;
         end else begin
-            valid <= ready && settled;
-            if (ready && settled)
+            valid <= ready;
+            if (ready)
                 dout <= sum[10:1];
         end
 

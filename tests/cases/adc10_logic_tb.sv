@@ -6,7 +6,7 @@ module adc10_logic_tb;
     localparam real PERIOD = 250.0;
     localparam real VREF = 0.8;
     localparam real LSB = 2.0 * VREF / 1024.0;
-    localparam int SETTLE_FRAMES = 1;
+    localparam int RESET_CYCLES = 4;    // rst_n low with clk running, as on the converter's bench
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -150,17 +150,33 @@ module adc10_logic_tb;
         end
     endtask
 
+    // RESET HOLD
+    // rst_n is already low. The outputs must keep their reset values over every edge, and rst_n
+    // rises in the low half before the edge that starts cycle 1.
+    task automatic hold_reset();
+        for (int cycle = 1; cycle <= RESET_CYCLES; cycle++) begin
+            @(posedge clk);
+            #1;
+            check_outputs(0, 0, 1'b0, 0, $sformatf("reset at %0t, high half", $time));
+            @(negedge clk);
+            #5;
+            check_outputs(0, 1, 1'b0, 0, $sformatf("reset at %0t, low half", $time));
+        end
+        #50;
+        rst_n = 1'b1;
+    endtask
+
     // SESSIONS
-    // Each session is a reset and a number of frames. The first is cut by a reset in the
-    // middle of a conversion, so the second checks that the logic restarts from frame 1.
+    // Each session is a reset and a number of frames, every one of them valid. The first is cut
+    // by a reset in the middle of a conversion, so the second checks that the logic restarts
+    // from frame 1.
     task automatic run_session(int frames, int cut_cycle);
         int held = 0;
         int pending = -1;
         logic [19:0] stream;
 
         for (int frame = 1; frame <= frames; frame++) begin
-            logic counted = frame > SETTLE_FRAMES;
-            logic from_queue = counted && !(frame == frames && cut_cycle > 0) && stream_queue.size() > 0;
+            logic from_queue = !(frame == frames && cut_cycle > 0) && stream_queue.size() > 0;
             for (int cycle = 1; cycle <= 16; cycle++) begin
                 int label = cycle % 16;
                 string where;
@@ -175,8 +191,8 @@ module adc10_logic_tb;
                     pending = -1;
                 end
                 where = $sformatf("session at %0t, frame %0d, cycle %0d", $time, frame, label);
-                check_outputs(label, 0, label == 12 && counted, held, {where, ", high half"});
-                if (label == 12 && counted)
+                check_outputs(label, 0, label == 12, held, {where, ", high half"});
+                if (label == 12)
                     checked_frames++;
 
                 // falling edge in this cycle
@@ -192,14 +208,14 @@ module adc10_logic_tb;
                     end
                     return;
                 end
-                check_outputs(label, 1, label == 12 && counted, held, {where, ", low half"});
+                check_outputs(label, 1, label == 12, held, {where, ", low half"});
 
                 // comparators settle in the low half; garbage outside the conversion
                 if (label >= 1 && label <= 10)
                     {dp, dn} = {stream[20 - label], stream[10 - label]};
                 else
                     {dp, dn} = 2'($urandom(seed));
-                if (label == 10 && counted)
+                if (label == 10)
                     pending = code_of(stream);
             end
         end
@@ -207,20 +223,14 @@ module adc10_logic_tb;
 
     // RESET AND RUN
     initial begin
-        int frames;
         #1 rst_n = 1'b0;
         #169;
         check_outputs(0, 0, 1'b0, 0, "in reset");
-        #10;
-        rst_n = 1'b1;
+        hold_reset();
         run_session(8, 6);
 
-        // release in the low half, before the edge that starts cycle 1
-        @(negedge clk);
-        #50;
-        rst_n = 1'b1;
-        frames = stream_queue.size() + SETTLE_FRAMES;
-        run_session(frames, 0);
+        hold_reset();
+        run_session(stream_queue.size(), 0);
 
         if (checked_frames < 300) begin
             failures++;

@@ -15,6 +15,8 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Converter runs too slow for sign-off.** Built from the kit's standard cells, the clock generator had 548 transistors, 63% of the converter's analog and clock devices, because the kit netlists every finger and every delay cell separately. One conversion with two settling frames took 11 CPU-minutes (adc_dc at tt, first run timed out at 10 minutes). The generator is now drawn from kit transistors with multi-finger drivers, and each delay is an inverter driving a res_high_po resistor into a MIM capacitor: 252 devices, and 3.8 CPU-minutes for the same run.
 - **Delay stage inverted.** The first RC delay stage had three inversions, so the delayed trk was its complement and tracking never started (clkgen_phases at tt found no pta edge). Each stage is now an inverter, the RC and one inverter.
 - **Top-plate lead of 0.09 ns at ss.** The hold-phase top-plate path has one gate more than its bottom-plate path. Two delay cells now separate the advanced and delayed phases, for a lead of 0.35 ns or more (clkgen_phases).
+- **Strobe inside the hold-phase kick.** The strobe followed p1d by 0.2 to 0.7 ns, so the comparators decided while p1d pulled the residue towards D·Vref (0.25 V at tt in a copy of mdac_settle with the real sub-ADC). A 14 um resistor into a 5 um MIM square gave only a few ns. The delay is now 100 um of res_high_po into an 18 um square, about 50 ns at tt, and a pull-up restores its node in every high half, because otherwise the node starts each low half short of the rail and the delay shrinks from cycle to cycle. ld ends the strobe with the hold phase (clkgen_phases at tt: 49.5 ns after p1d, 71.2 ns before it opens).
+- **Tracking decode glitch.** The NANDs that end tracking took first and the delayed clock ckbd. first rose at the cycle 1 edge while ckbd still stood high from the previous low half, so ptd and ptdb fell for 0.9 ns during tracking. They now take firstd, whose RC is longer than that of ckbd (make clkgen-frame at tt: no glitch on ptd).
 
 ## Amplifier and common-mode feedback
 
@@ -55,6 +57,8 @@ The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a 
 - **Seven digits from meas.** meas returns seven significant digits, which is coarse for a 0.8 V output. The readings are taken from the vectors.
 - **Common mode still settling at the first levels.** The DC equivalent leaves the output common mode below the clocked one, because the CMFB switches inject charge (0.9046 V against 0.9103 V at tt, by hand from the waveforms). The first levels read after the operating point then moved by up to 0.04 dB. The run now starts its first point at 1.41 us and takes the levels from the centre outwards. A 1 V step back to the negative side slewed and upset the common mode for longer than a cycle (-0.2 V read 0.13 dB below +0.2 V), so that return is ramped over two cycles.
 - **Clocked reading not settled at ss (open).** At tt, ff and ff_1v62 the clocked bench reads 104.46, 99.74 and 90.43 dB, which is 0.27 dB, 0.20 dB and 0.18 dB above the old DC bench (104.10, 99.42 and 90.28 dB, `signoff sim signoff/adc10.toml ota_dc --corner ...`) for the removed 0.9 MΩ load. A DC sweep of the new network with the CMFB frozen (by hand) reads 104.37, 99.62 and 90.46 dB, so the clocked CMFB itself moves the figure by 0.12 dB or less there. At ss the clocked bench reads 104.51 dB least, at the centre, and 106.83 and 106.94 dB at -0.8 and +0.8 V, where the DC bench reads 102.63 dB and the unloaded DC sweep 102.97 dB. At ±0.8 V the CMFB switches kick the output common mode at the c2 to c1 edge, so that it spans 0.9063 to 0.9215 V within c1 (1.5 mV at the centre), and it is still moving when c1 ends. The input follows it, and the ends read 107.31 and 107.81 dB (at -0.8 V) when taken 5 and 10 ns before the edge (by hand from the saved waveforms). Six more cycles at every level, and a feedback network that carries only the differential output, moved the ends by about 1 dB, but not towards the DC value. At ss the clocked figure is a transient of the common-mode loop rather than a DC gain, so ota_dc keeps the DC equivalent of the CMFB.
+
+- **Local gain 8 dB high at ±0.6 V at ff (ota_dc).** The summing nodes sat at 0.9 V, where reltol 1e-6 resolves a node only to 0.9 µV, while a 10 mV output step moves the input by about 90 nV, so the reading depended on where Newton stopped (108.72 dB against 100.3 dB either side). A fine sweep showed a false 386 nV input step near -0.622 V, and vin at reltol 1e-6 and 1e-7 differed by 272 nV. The bench now refers every source to vssa, which sits at -0.9 V against the simulator's ground, so the summing nodes solve near 0 V and reltol 1e-6 and 1e-7 agree within 1 pV. ff now reads 99.42 to 101.15 dB across the nine levels and the least gain is unchanged at every corner (`signoff sim signoff/adc10.toml ota_dc --corner C`). The reference costs true gmin stepping at tt, ss and ff_1v62, 128 to 157 CPU-seconds a run.
 
 ## Logic
 
