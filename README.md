@@ -54,6 +54,9 @@ corners, with its corner.
 | phase_gap (project row), least non-overlap | ≥ 2 ns | 2.04 (ff) | not drawn | clkgen_phases |
 | phase_gap_max (project row), largest non-overlap | ≤ 5 ns | 3.76 (ss) | not drawn | clkgen_phases |
 | phase_lead (project row), top plate before bottom plate | ≥ 0.1 ns | 1.22 (ff) | not drawn | clkgen_phases |
+| strobe_after_hold (project row), latch evaluating after p1d closes | ≥ 25 ns | 49.54 (tt only) | not drawn | clkgen_phases |
+| strobe_after_amplify (project row), latch evaluating after amplification ends | ≥ 25 ns | 55.37 (tt only) | not drawn | clkgen_phases |
+| strobe_lead (project row), latch evaluating before p1d opens | ≥ 30 ns | 71.22 (tt only) | not drawn | clkgen_phases |
 | trim_monotonic (project row), least trim step | ≥ 0 % | 0.0417 (ff) | 0.0306 (ff_1v62) | trim_steps |
 | switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.84 (ss) | 8.69 (ss) | switch_pole |
 | hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 4.99 (ss) | 5.58 (ss) | switch_pole_hold |
@@ -66,7 +69,16 @@ in CI with the drawn leaves extracted. main_typical reads codes 128, 544 and 928
 0.47 uA DC and vcm at most 0.07 uA. dc_error holds, but at its limit at ff_1v62 with 0.2 V (code 642
 against 640), and at 1.24 LSB with 0.509 V at tt, ff and ff_1v62, so the 1 LSB of margin that the
 design aims for is not there at every corner (signoff/pending). comp_offset's nominal corners are
-2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62 (`signoff sim` of the same bench). Still
+2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62 (`signoff sim` of the same bench). 
+The comparator strobe now comes late in the hold phase, once the hold loop has recovered from C1
+and C2 closing onto the output, and the tracking decode no longer glitches at the edge that starts
+cycle 1. The first frame after reset is valid: reset holds the sequencer in tracking while the
+clock generator keeps clocking the CMFB, so rst_n must be held low with clk running for at least
+1 us. The three strobe rows above come from `signoff sim signoff/adc10.toml clkgen_phases --corner
+tt` of this revision; the converter rows in the table come from the run of 53c51da, before these
+changes. At this revision `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=0.2` reads
+code 640 (ideal 640.0), and make cmc-start reads 640 from either rail on the first frame after
+reset (doc/cmc_start.md). Still
 open: model_agreement and dnl_trimmed (no model yet), the logic's flow rows, and the rest of
 signoff/pending.
 
@@ -100,7 +112,7 @@ make check    # the test command: unit tests, then signoff run on every configur
 build/layout/), `make crossings` (block benches at the crossing corners, outside CI, written to
 doc/crossings.md), `make subadc-load` (the sub-ADC's load on the residue and input nets, which
 benches/core_settle.sp puts in its place), `make ota-dc-clocked CORNER=ss` (ota_dc with the
-CMFB clocked, one corner).
+CMFB clocked, one corner), `make clkgen-frame CORNER=tt` (glitch count over a frame).
 
 ## What it needs
 
@@ -134,8 +146,8 @@ the row names the whole run:
 | Bench | CPU time | Budget |
 |---|---|---|
 | bias_startup | 3 s | 1 min |
-| clkgen_phases | 52 s | 1 min |
-| ota_dc | 13 s | 1 min |
+| clkgen_phases | 207 s (with the sub-ADC as load) | 1 min (missed) |
+| ota_dc | 149 s (30 s at ff, 157 s at ss) | 1 min (missed) |
 | ota_stb | 4 s | 1 min |
 | switch_pole | 5 s | 1 min |
 | switch_pole_hold | 8 s | 1 min |
@@ -143,13 +155,16 @@ the row names the whole run:
 | mdac_settle of signoff/mdac.toml (benches/core_settle.sp) | 44 s | 1 min |
 | comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
 | trim_steps | 40 s (32 codes) | 1 min |
-| adc_dc | 4.7 min an input (282 s user time of `signoff sim` at vin = 0.2 V, extracted array) | 2 min an input (missed) |
-| adc_tt | three runs of one input each, in parallel, about 31 min each (whole run of 53c51da) | 12 min (missed) |
+| adc_dc | 6.1 min an input (365 s user time of `signoff sim` at vin = 0.2 V on a loaded machine, where the same run of the previous revision took 565 s) | 2 min an input (missed) |
+| adc_tt | three runs of one input each, in parallel, about 31 min each (whole run of 53c51da, before the settling frame was dropped) | 12 min (missed) |
 | logic_sim | 1 s | 1 min |
 
-Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agree at tt
-with one settling frame, and agreed at ff with two), `make amp-offset` 16 CPU-minutes, `make cmc-start` 8
-CPU-minutes, `make subadc-load` 5 s, `make ota-dc-clocked`
-about 20 CPU-seconds a corner, `make crossings` 8 CPU-minutes (18 runs, two at a time). The
-converter runs are slow because every clock edge moves the clock generator, the comparators and the logic,
-and the frame that the logic waits after reset comes before the measured one.
+Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agreed at tt
+with one settling frame before that frame was dropped; it was not rerun since), `make amp-offset`
+16 CPU-minutes, `make cmc-start` 12.8 CPU-minutes for its two runs, `make subadc-load` 5 s, `make
+ota-dc-clocked` about 20 CPU-seconds a corner, `make crossings` 8 CPU-minutes (18 runs, two at a
+time), and `make clkgen-frame CORNER=tt` (every phase line over reset and a whole frame, glitches
+counted) about 8 CPU-minutes. The converter runs are slow because every clock edge moves the clock
+generator, the comparators and the logic. On this machine the CPU times above were read while other
+runs loaded it, and the same adc_dc run took about twice the time recorded for it in the previous
+revision.
