@@ -46,13 +46,18 @@ def error_lsb(measured, vin):
     return measured - centre(vin)
 
 
+def logic_level(name, level, high):
+    """True for a high level; a level between 20% and 80% of the supply is neither."""
+    if not math.isfinite(level) or 0.2 * high < level < 0.8 * high:
+        raise ValueError(f"{name} = {level} V is neither low nor high")
+    return level > high / 2
+
+
 def from_bits(levels, high):
     """Code from dout0..dout9 voltages (LSB first); every level must be clearly 0 or 1."""
     if len(levels) != BITS:
         raise ValueError(f"need {BITS} output levels, got {len(levels)}")
     value = 0
     for k, level in enumerate(levels):
-        if not math.isfinite(level) or 0.2 * high < level < 0.8 * high:
-            raise ValueError(f"dout{k} = {level} V is neither low nor high")
-        value |= (level > high / 2) << k
+        value |= logic_level(f"dout{k}", level, high) << k
     return value

@@ -1,6 +1,5 @@
 """Whole-converter benches: DC inputs through the transistor macro, codes read from its outputs."""
 
-import math
 import os
 import re
 import subprocess
@@ -199,10 +198,7 @@ def value(text, name):
 
 def decision(plus, minus, high):
     """Digit from the comparator outputs dp and dn, as the logic decodes them (both high counts as 0)."""
-    for name, level in (("dp", plus), ("dn", minus)):
-        if not math.isfinite(level) or 0.2 * high < level < 0.8 * high:
-            raise ValueError(f"{name} = {level} V is neither low nor high")
-    high_plus, high_minus = plus > high / 2, minus > high / 2
+    high_plus, high_minus = codes.logic_level("dp", plus, high), codes.logic_level("dn", minus, high)
     return 1 if high_plus and not high_minus else -1 if high_minus and not high_plus else 0
 
 

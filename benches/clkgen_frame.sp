@@ -59,54 +59,9 @@ cc2b c2b 0 10f
 .tran 0.05n 4620n 0 0.1n
 .save v(vddd) v(c1) v(c1b) v(c2) v(c2b) v(p1a) v(p1ab) v(p2a) v(p2ab) v(p1d) v(p1db) v(ptd) v(ptdb)
 + v(pta) v(ptab) v(pcv) v(pcvb) v(dacp) v(dacpb) v(dacn) v(dacnb) v(dacz) v(daczb) v(sel) v(selb) v(strobe)
-+ v(xsubadc.xcompp.evaluate) v(xsubadc.xcompn.evaluate)
 .control
 run
-let mid = 0.5*v(vddd)[1]
-
-* SAMPLING: top plates open before bottom plates
-meas tran pta_off when v(pta)=$&mid fall=1 td=600n
-meas tran ptd_off when v(ptd)=$&mid fall=1 td=600n
-
-* CYCLE 3 AMPLIFY TO HOLD, AND HOLD TO CYCLE 4 AMPLIFY
-meas tran p2a_off when v(p2a)=$&mid fall=1 td=1050n
-meas tran pcv_off when v(pcv)=$&mid fall=1 td=1050n
-meas tran dac_off when v(dacp)=$&mid fall=1 td=1050n
-meas tran p1a_on when v(p1a)=$&mid rise=1 td=1050n
-meas tran p1d_on when v(p1d)=$&mid rise=1 td=1050n
-meas tran p1a_off when v(p1a)=$&mid fall=1 td=1150n
-meas tran p1d_off when v(p1d)=$&mid fall=1 td=1150n
-meas tran p2a_on when v(p2a)=$&mid rise=1 td=1150n
-
-* gaps between the last delayed phase falling and the next advanced one rising
-let amplify_to_hold = 1e9*(p1a_on - vecmax(pcv_off) )
-if dac_off gt pcv_off
-  let amplify_to_hold = 1e9*(p1a_on - dac_off)
-end
-let hold_to_amplify = 1e9*(p2a_on - p1d_off)
-let gap_ns = amplify_to_hold
-if hold_to_amplify lt gap_ns
-  let gap_ns = hold_to_amplify
-end
-let gap_max_ns = amplify_to_hold
-if hold_to_amplify gt gap_max_ns
-  let gap_max_ns = hold_to_amplify
-end
-
-* top plates open before bottom plates
-let lead_sample = 1e9*(ptd_off - pta_off)
-let lead_amplify = 1e9*(pcv_off - p2a_off)
-let lead_hold = 1e9*(p1d_off - p1a_off)
-let lead_ns = lead_sample
-if lead_amplify lt lead_ns
-  let lead_ns = lead_amplify
-end
-if lead_hold lt lead_ns
-  let lead_ns = lead_hold
-end
-print gap_ns gap_max_ns lead_ns
 wrdata phases.txt v(c1) v(c1b) v(c2) v(c2b) v(p1a) v(p1ab) v(p2a) v(p2ab) v(p1d) v(p1db) v(ptd) v(ptdb)
 + v(pta) v(ptab) v(pcv) v(pcvb) v(dacp) v(dacpb) v(dacn) v(dacnb) v(dacz) v(daczb) v(sel) v(selb) v(strobe)
-+ v(xsubadc.xcompp.evaluate) v(xsubadc.xcompn.evaluate)
 .endc
 .end
