@@ -54,9 +54,9 @@ corners, with its corner.
 | phase_gap (project row), least non-overlap | ≥ 2 ns | 2.04 (ff) | not drawn | clkgen_phases |
 | phase_gap_max (project row), largest non-overlap | ≤ 5 ns | 3.76 (ss) | not drawn | clkgen_phases |
 | phase_lead (project row), top plate before bottom plate | ≥ 0.1 ns | 1.22 (ff) | not drawn | clkgen_phases |
-| strobe_after_hold (project row), latch evaluating after p1d closes | ≥ 25 ns | 49.54 (tt only) | not drawn | clkgen_phases |
-| strobe_after_amplify (project row), latch evaluating after amplification ends | ≥ 25 ns | 55.37 (tt only) | not drawn | clkgen_phases |
-| strobe_lead (project row), latch evaluating before p1d opens | ≥ 30 ns | 71.22 (tt only) | not drawn | clkgen_phases |
+| strobe_after_hold (project row), latch evaluating after p1d closes | ≥ 25 ns | 36.24 (ff_1v62) | not drawn | clkgen_phases |
+| strobe_after_amplify (project row), latch evaluating after amplification ends | ≥ 25 ns | 41.30 (ff_1v62) | not drawn | clkgen_phases |
+| strobe_lead (project row), latch evaluating before p1d opens | ≥ 30 ns | 52.44 (ss) | not drawn | clkgen_phases |
 | trim_monotonic (project row), least trim step | ≥ 0 % | 0.0417 (ff) | 0.0306 (ff_1v62) | trim_steps |
 | switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.84 (ss) | 8.69 (ss) | switch_pole |
 | hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 4.99 (ss) | 5.58 (ss) | switch_pole_hold |
@@ -74,8 +74,9 @@ The comparator strobe now comes late in the hold phase, once the hold loop has r
 and C2 closing onto the output, and the tracking decode no longer glitches at the edge that starts
 cycle 1. The first frame after reset is valid: reset holds the sequencer in tracking while the
 clock generator keeps clocking the CMFB, so rst_n must be held low with clk running for at least
-1 us. The three strobe rows above come from `signoff sim signoff/adc10.toml clkgen_phases --corner
-tt` of this revision; the converter rows in the table come from the run of 53c51da, before these
+1 us. The three strobe rows above come from the clean-clone `.ci/run` of revision 6767478 (63.5
+minutes, 480 CPU-minutes, exit 0), whose whole run also read dc_error at 1.00 LSB worst and
+main_typical at codes 128, 544 and 928; the other converter rows in the table come from the run of 53c51da, before these
 changes. At this revision `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=0.2` reads
 code 640 (ideal 640.0), and make cmc-start reads 640 from either rail on the first frame after
 reset (doc/cmc_start.md). Still
