@@ -1,12 +1,13 @@
 """Whole-converter benches: DC inputs through the transistor macro, codes read from its outputs."""
 
+import concurrent.futures
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from adc10 import codes, oplog
+from adc10 import blocks, codes, model, oplog
 
 PERIOD = 250e-9
 FRAME = 16 * PERIOD
@@ -29,9 +30,10 @@ def decision_edges(frame):
 
 
 def trim_code(root):
-    text = (root / "trim" / "production_code").read_text().split()
+    lines = (root / "trim" / "production_code").read_text().splitlines()
+    text = [word for line in lines if not line.startswith("#") for word in line.split()]
     if len(text) != 1 or not text[0].isdigit() or not 0 <= int(text[0]) < 32:
-        raise SystemExit("convert: trim/production_code must hold one code from 0 to 31")
+        raise SystemExit("convert: trim/production_code must hold one code from 0 to 31 besides its # lines")
     return int(text[0])
 
 
@@ -75,19 +77,24 @@ CMC_TOLERANCE = 0.05           # V
 CMC_BAND = 0.01                # V, around its level at the first valid sample
 
 
-def power_window(inputs):
+def power_window(inputs, logic):
     """Sixteen cycles with the make-up of a frame: ten converting, six tracking.
 
     With one input the window takes the last two reset cycles as tracking cycles 15 and 0, because
     the run holds no whole frame after the CMFB has settled. With more, it is the second frame.
+    A single conversion under d_cosim judges no power, so its run ends once the code is out and
+    its window holds the two reset cycles and cycles 1 to 11 alone.
     """
+    if len(inputs) == 1 and logic == "cosim":
+        return frame_start(1) - 2 * PERIOD, frame_start(1) + 11 * PERIOD
     if len(inputs) == 1:
         return frame_start(1) - 2 * PERIOD, frame_start(1) + 14 * PERIOD
     return frame_start(2) - 5 * PERIOD, frame_start(2) + 11 * PERIOD
 
 
 def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_start=None):
-    window = power_window(inputs)
+    window = power_window(inputs, logic)
+    # valid rises at the edge that starts cycle 12 and dout is read 100 ns later
     stop = max(frame_start(len(inputs)) + 11 * PERIOD + 200e-9, window[1] + 50e-9)
     lines = [
         f"* whole converter, {logic} logic, inputs {' '.join(map(str, inputs))}",
@@ -227,10 +234,11 @@ def start(root, folder, inputs, logic, trim, high, cmc_start=None):
     return subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
 
 
-def report(folder, inputs, high, cmc_start=None):
+def report(folder, inputs, high, cmc_start=None, power=True):
     log = folder / "run.log"
     oplog.check(log)
     text = log.read_text(errors="replace")
+    found_codes = []
     if cmc_start is not None:
         print(f"cmc_start_v = {cmc_started(text, cmc_start):.4f}")
         print(f"cmc_sampled_v = {value(text, 'cmc_sampled'):.4f}")
@@ -243,6 +251,7 @@ def report(folder, inputs, high, cmc_start=None):
             raise SystemExit(f"convert: frame {number} of {folder.name}: {error}")
         print(f"vin_v = {vin}")
         print(f"code = {measured}")
+        found_codes.append(measured)
         print(f"error_lsb = {abs(codes.error_lsb(measured, vin)):.3f}")
 
         # The digits trace an error to its cycle. They judge no row, so a reading that cannot be
@@ -256,9 +265,23 @@ def report(folder, inputs, high, cmc_start=None):
             print(f"# digits {found} give code {codes.code(found)}, the logic put out {measured}")
         for digit, found_digit in enumerate(found, start=1):
             print(f"digit{digit} = {found_digit}")
-    print(f"power_mw = {value(text, 'power_w') * 1e3:.4f}")
+    # A single conversion under d_cosim ends before its frame does, so its average is no frame's power.
+    if power:
+        print(f"power_mw = {value(text, 'power_w') * 1e3:.4f}")
     for pin in ("ivrefp", "ivrefn", "ivcm"):
         print(f"{pin}_ua = {-value(text, pin) * 1e6:.4f}")
+    return found_codes
+
+
+def model_report(blocks_run, vin, measured, trim):
+    """The model's code for the same input and trim code, from the block runs of this corner."""
+    figures = blocks_run.result()
+    parameters = model.Parameters(figures["ratios"][trim], figures["transfer"], figures["thresholds"])
+    found = model.code(parameters, vin)
+    print(f"# model C1/C2 {parameters.ratio:.6f}, thresholds {parameters.thresholds[0]:+.4f} and "
+          f"{parameters.thresholds[1]:+.4f} V")
+    print(f"model_code = {found}")
+    print(f"model_delta_lsb = {abs(found - measured)}")
 
 
 def main(argv):
@@ -287,6 +310,15 @@ def main(argv):
         runs = [(folder / f"input{number}", (vin,)) for number, vin in enumerate(TT_INPUTS, start=1)]
         logic = "transistors"
     jobs = [start(root, run_folder, inputs, logic, trim, high, cmc_start) for run_folder, inputs in runs]
+
+    # The model's block runs go in a thread beside the converter's ngspice, so they add no wall time.
+    blocks_run = None
+    if mode == "dc":
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        blocks_run = pool.submit(blocks.measure, folder / "model", Path(os.environ["SIGNOFF_HEADER"]),
+                                 Path(os.environ["SIGNOFF_NETLIST"]), root, [trim], trim=trim, noise=False,
+                                 parallel=1)
+        pool.shutdown(wait=False)
     codes_returned = [job.wait() for job in jobs]
     for (run_folder, _), returned in zip(runs, codes_returned):
         if returned:
@@ -294,7 +326,12 @@ def main(argv):
 
     print(f"trim_code = {trim}")
     for run_folder, inputs in runs:
-        report(run_folder, inputs, high, cmc_start)
+        measured = report(run_folder, inputs, high, cmc_start, power=mode == "tt")
+        if blocks_run is not None:
+            try:
+                model_report(blocks_run, inputs[0], measured[0], trim)
+            except (blocks.BlockError, KeyError, ValueError) as error:
+                raise SystemExit(f"convert: model block runs failed: {error}")
 
 
 if __name__ == "__main__":

@@ -56,7 +56,7 @@ cc2 c2 0 10f
 cc2b c2b 0 10f
 
 
-.tran 0.05n 4620n 0 0.1n
+.tran 0.1n 4620n 0 0.5n
 .save v(vddd) v(c1) v(c1b) v(c2) v(c2b) v(p1a) v(p1ab) v(p2a) v(p2ab) v(p1d) v(p1db) v(ptd) v(ptdb)
 + v(pta) v(ptab) v(pcv) v(pcvb) v(dacp) v(dacpb) v(dacn) v(dacnb) v(dacz) v(daczb) v(sel) v(selb) v(strobe)
 .control

@@ -57,7 +57,6 @@ let mid = 0.5*v(vddd)[1]
 meas tran pta_off when v(pta)=$&mid fall=1
 meas tran ptd_off when v(ptd)=$&mid fall=1
 meas tran p2a_off when v(p2a)=$&mid fall=1
-meas tran pcv_off when v(pcv)=$&mid fall=1
 meas tran dac_off when v(dacp)=$&mid fall=1
 meas tran p1a_on when v(p1a)=$&mid rise=2
 meas tran p1d_on when v(p1d)=$&mid rise=1
@@ -67,10 +66,9 @@ meas tran p1d_off when v(p1d)=$&mid fall=1
 meas tran p2a_on when v(p2a)=$&mid rise=2
 
 * gaps between the last delayed phase falling and the next advanced one rising
-let amplify_to_hold = 1e9*(p1a_on - vecmax(pcv_off) )
-if dac_off gt pcv_off
-  let amplify_to_hold = 1e9*(p1a_on - dac_off)
-end
+* C2's bottom plate stays on the output through both phases, so the sub-DAC line is the delayed
+* phase that ends amplification.
+let amplify_to_hold = 1e9*(p1a_on - dac_off)
 let hold_to_amplify = 1e9*(p2a_on - p1d_off)
 let gap_ns = amplify_to_hold
 if hold_to_amplify lt gap_ns
@@ -83,7 +81,7 @@ end
 
 * top plates open before bottom plates
 let lead_sample = 1e9*(ptd_off - pta_off)
-let lead_amplify = 1e9*(pcv_off - p2a_off)
+let lead_amplify = 1e9*(dac_off - p2a_off)
 let lead_hold = 1e9*(p1d_off - p1a_off)
 let lead_ns = lead_sample
 if lead_amplify lt lead_ns

@@ -174,16 +174,21 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
        is about 50 ns, a pull-up restores its node in every high half, and ld ends the strobe with
        the hold phase. In ``signoff sim signoff/adc10.toml clkgen_phases --corner tt`` the latches
        evaluate 49.5 ns after p1d closes and 71.2 ns before it opens.
-     - strobe_after_hold, strobe_after_amplify and strobe_lead in clkgen_phases at every corner. The
-       kick bench with residues 30 mV either side of each threshold is not built yet (listed).
+     - strobe_after_hold, strobe_after_amplify and strobe_lead in clkgen_phases at every corner, and
+       kick_decisions (wrong decisions at most 0) at every corner: residues 30 mV either side of the upper
+       comparator's own threshold, after a first digit of each sign, with the real clock
+       generator, array, amplifier and sub-ADC. At ff_1v62 it counts one wrong decision, from the
+       comparator's memory of its last input and not from p1d (listed).
    * - L2
      - The tracking decode took first and the delayed clock ckbd into one NAND. first rose at the
        cycle 1 edge while ckbd still stood high, so ptd and ptdb glitched for 0.9 ns during tracking.
      - medium
-     - The tracking NANDs now take firstd, whose delay is longer than that of ckbd.
-     - make clkgen-frame (outside CI) counts glitches on every phase line over reset and a whole
-       frame. At tt it finds none on ptd, and 17 dips on pcv and pcvb between phases that are not
-       yet traced (listed). No glitch row runs in CI yet.
+     - The tracking NANDs now take firstd, whose delay is longer than that of ckbd. pcv, which
+       held C2's bottom plate on the output as the OR of the two delayed conversion phases and so
+       dipped in every non-overlap gap (17 times a frame at tt), is now the NOR of the two tracking
+       lines and stays closed through every conversion cycle.
+     - phase_glitches (clkgen_frame.glitches at most 0) at every corner: every phase line over
+       reset, a whole frame and the first edge of the next, with the array and sub-ADC as loads.
    * - L3
      - CI took 45.5 minutes on 8 cores and about 240 CPU-minutes for signoff/adc10.toml alone, and
        every converter run simulated a frame after reset that it threw away.

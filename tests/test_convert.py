@@ -24,20 +24,31 @@ def test_reset_is_held_1_us_and_released_in_a_low_half():
     assert "vrst rs 0 pwl(0 0 1.18e-06 0 1.182e-06 {vdd})" in deck
 
 
-def test_one_input_simulates_one_frame_and_a_whole_power_window():
-    start, end = convert.power_window((0.2,))
+def test_one_input_on_transistors_simulates_one_frame_and_a_whole_power_window():
+    start, end = convert.power_window((0.2,), "transistors")
     assert end - start == pytest.approx(convert.FRAME)
     assert start == pytest.approx(0.75e-6)
     assert end > convert.frame_start(1) + 11 * convert.PERIOD
-    deck = convert.deck(convert.Path("/project"), "h", "n", (0.2,), "cosim", 17, 1.8, "w")
+    deck = convert.deck(convert.Path("/project"), "h", "n", (0.2,), "transistors", 17, 1.8)
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and float(tran[0].split()[2]) == pytest.approx(4.8e-6)
     assert "meas tran power_w avg power from=7.5e-07 to=4.75e-06" in deck
     assert deck.count("rise=") == 1
 
 
+def test_one_input_under_cosim_stops_once_its_code_is_read():
+    start, end = convert.power_window((0.2,), "cosim")
+    assert start == pytest.approx(0.75e-6)
+    assert end == pytest.approx(convert.frame_start(1) + 11 * convert.PERIOD)
+    deck = convert.deck(convert.Path("/project"), "h", "n", (0.2,), "cosim", 17, 1.8, "w")
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    stop = float(tran[0].split()[2])
+    # valid rises at frame_start + 11 periods and the code is read 100 ns later
+    assert convert.frame_start(1) + 11 * convert.PERIOD + 100e-9 < stop < 4.8e-6
+
+
 def test_power_window_of_several_inputs_is_their_second_frame():
-    start, end = convert.power_window((0.1, 0.2, 0.3))
+    start, end = convert.power_window((0.1, 0.2, 0.3), "cosim")
     assert end - start == pytest.approx(convert.FRAME)
     assert start == pytest.approx(convert.frame_start(1) + 11 * convert.PERIOD)
     deck = convert.deck(convert.Path("/project"), "h", "n", (0.1, 0.2, 0.3), "cosim", 17, 1.8, "w")

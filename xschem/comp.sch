@@ -85,6 +85,31 @@ C {lab_pin.sym} 1370 790 0 0 {name=l45 lab=signal_b}
 C {lab_pin.sym} 1330 820 0 0 {name=l46 lab=evaluate}
 C {lab_pin.sym} 1370 850 0 0 {name=l47 lab=vssa}
 C {lab_pin.sym} 1370 820 0 0 {name=l48 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MNbsa L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=lb1 lab=signal_a}
+C {lab_pin.sym} -20 1000 0 0 {name=lb2 lab=vdda}
+C {lab_pin.sym} 20 1030 0 0 {name=lb3 lab=vssa}
+C {lab_pin.sym} 20 1000 0 0 {name=lb4 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 450 1000 0 0 {name=MNbta L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 970 0 0 {name=lb5 lab=threshold_a}
+C {lab_pin.sym} 430 1000 0 0 {name=lb6 lab=vdda}
+C {lab_pin.sym} 470 1030 0 0 {name=lb7 lab=vssa}
+C {lab_pin.sym} 470 1000 0 0 {name=lb8 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MNbtb L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 970 0 0 {name=lb9 lab=threshold_b}
+C {lab_pin.sym} 880 1000 0 0 {name=lb10 lab=vdda}
+C {lab_pin.sym} 920 1030 0 0 {name=lb11 lab=vssa}
+C {lab_pin.sym} 920 1000 0 0 {name=lb12 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 1000 0 0 {name=MNbsb L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 970 0 0 {name=lb13 lab=signal_b}
+C {lab_pin.sym} 1330 1000 0 0 {name=lb14 lab=vdda}
+C {lab_pin.sym} 1370 1030 0 0 {name=lb15 lab=vssa}
+C {lab_pin.sym} 1370 1000 0 0 {name=lb16 lab=vssa}
+T {bleeder, a few uA} -40 1050 0 0 0.2 0.2 {}
+T {Each source node is bled to vssa while the tails are off, so that it can follow its gate
+down between decisions. A source left high by a large input in cycle 1 is the suspected cause
+of a decision held about 30 mV low at ff, 1.62 V (kick_decisions), which these bleeders have
+not removed. At 20 um they lost the operating point at ss.} 1900 950 0 0 0.2 0.2 {}
 T {LATCH} 0 1180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1380 0 0 {name=MPla L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 0 {name=l49 lab=vdda}

@@ -34,7 +34,8 @@ run` of signoff/adc10.toml, signoff/mdac.toml and signoff/core.toml in a clean-c
 revision 53c51da (58.5 minutes, exit 0), whose circuits, logic and CI benches are those of this
 revision. The schematic column comes from `signoff sim signoff/adc10.toml BENCH --corner C
 --schematic` of the same circuits at the four corners. Each figure is the worst over the four
-corners, with its corner.
+corners, with its corner. The clock generator and comparator changed after that run, so the rows of
+clkgen, comp and the converter are given again below from later runs.
 
 | Row | Limit | Schematic, worst | Extracted, worst | Bench |
 |---|---|---|---|---|
@@ -62,34 +63,62 @@ corners, with its corner.
 | hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 4.99 (ss) | 5.58 (ss) | switch_pole_hold |
 | logic_bench and logic_reset | 0 | 0 and 0 (RTL, no corners) | | logic_sim |
 
-The rows of the undrawn blocks (comparators, clock generator) come from the whole run, on their
-schematics. The converter rows were not run on the whole schematic at this revision; they run only
-in CI with the drawn leaves extracted. main_typical reads codes 128, 544 and 928 for -0.6, 0.05 and
-0.65 V (ideal 128.0, 544.0 and 928.0). Over the dc_error inputs the vrefp and vrefn pins draw at most
-0.47 uA DC and vcm at most 0.07 uA. dc_error holds, but at its limit at ff_1v62 with 0.2 V (code 642
-against 640), and at 1.24 LSB with 0.509 V at tt, ff and ff_1v62, so the 1 LSB of margin that the
-design aims for is not there at every corner (signoff/pending). comp_offset's nominal corners are
-2.75, 16.25, 14.75 and 7.25 mV at tt, ss, ff and ff_1v62 (`signoff sim` of the same bench). 
-The comparator strobe now comes late in the hold phase, once the hold loop has recovered from C1
-and C2 closing onto the output, and the tracking decode no longer glitches at the edge that starts
-cycle 1. The first frame after reset is valid: reset holds the sequencer in tracking while the
-clock generator keeps clocking the CMFB, so rst_n must be held low with clk running for at least
-1 us. The three strobe rows above come from the clean-clone `.ci/run` of revision 6767478 (63.5
-minutes, 480 CPU-minutes, exit 0), whose whole run also read dc_error at 1.00 LSB worst and
-main_typical at codes 128, 544 and 928; the other converter rows in the table come from the run of 53c51da, before these
-changes. At this revision `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=0.2` reads
-code 640 (ideal 640.0), and make cmc-start reads 640 from either rail on the first frame after
-reset (doc/cmc_start.md). Still
-open: model_agreement and dnl_trimmed (no model yet), the logic's flow rows, and the rest of
-signoff/pending.
+Rows added or rerun since, from the clean-clone `.ci/run` of 42484d8, stopped after
+signoff/adc10.toml because its comparator lost the operating point at ss (tt, ff and ff_1v62 read
+here), from the adc_dc runs of the clean-clone `.ci/run` of 944dee4 (the comparator that followed,
+with 0.42/8 um bleeders, all four corners), and from `signoff sim` of that comparator:
 
-The production trim code 17 is the code at which trim_steps puts C1 nearest C2 on the extracted
-array at tt, averaged over both halves (-0.010%). On the extracted array the trim steps are 0.031%
-to 0.068% over the four corners, monotonic at each, and C1 is 0.08 to 0.10% below C2 at code 16
-(`signoff sim signoff/adc10.toml trim_steps --corner C`; doc/layout.md has the table). On the
-schematic they are 0.042% to 0.067%, with C1 within 0.001% of C2 at code 16 at tt. The crossing corners
-are recorded in doc/crossings.md (`make crossings`, drawn leaves extracted); all 33 figures meet
-their rows there.
+| Row | Limit | Worst | Run | Bench |
+|---|---|---|---|---|
+| dc_error, eight inputs, trim code 17 | ≤ 2 LSB | 1.24 (ff, 0.509 V); 1.00 at ±0.2 V at ss and ff_1v62 | 944dee4 | adc_dc |
+| model_agreement, eight inputs | ≤ 1 LSB | 1 (every corner) | 944dee4 | adc_dc |
+| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 0 (codes 128, 544, 928) | 42484d8 | adc_tt |
+| power, all pins, logic as transistors | ≤ 1.5 mW | 1.019 | 944dee4 | adc_tt |
+| dnl_trimmed, five samples | ≤ 0.5 LSB | 0.047 (ff_1v62) | 42484d8 | model |
+| dnl_trimmed_typical (project row), nominal | ≤ 0.5 LSB | 0.0156 (tt) | 42484d8 | model |
+| sndr (stretch), five samples | ≥ 60 dB | 60.59 (ff_1v62) | 42484d8 | model |
+| phase_glitches (project row) | 0 | 0 (tt, ff, ff_1v62; ss in `signoff sim`) | 42484d8 | clkgen_frame |
+| strobe_after_hold (project row) | ≥ 25 ns | 36.26 (ff_1v62) | 42484d8 | clkgen_phases |
+| strobe_lead (project row) | ≥ 30 ns | 71.21 (tt) | 42484d8 | clkgen_phases |
+| phase_gap (project row) | ≥ 2 ns | 2.10 (ff) | 42484d8 | clkgen_phases |
+| residue_settle, 1.6 V step with the real clock generator | ≤ 100 ns | 58.73 (ss); no step applied at ff and ff_1v62 (listed) | 944dee4 | mdac_settle |
+| kick_decisions (project row) | 0 | 1 at ff_1v62 (`signoff sim`, 8 um bleeders); 0 at ss | signoff sim | kick_decisions |
+| logic_setup, logic_hold, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 44.64 ns, 0.28 ns, 0 | 42484d8 | logic_flow |
+
+The rows of the undrawn blocks (comparators, clock generator) run on their schematics. The
+comparator strobe comes late in the hold phase, once the hold loop has recovered from C1 and C2
+closing onto the output. kick_decisions places residues 30 mV either side of the upper
+comparator's own threshold after a first digit of either sign. At ff, 1.62 V the comparator decides
+0 on the residue above its threshold after a first digit of +1, so it remembers its last input
+there. Bleeders on the input devices' source nodes, which float while the tails are off, have not
+removed it, and the row stands on signoff/pending (doc/failures.md, Sub-ADC). The
+tracking decode no longer glitches, and C2's bottom-plate line pcv, which used to open in every
+non-overlap gap, is now the NOR of the two tracking lines, so clkgen_frame counts no glitch on any
+phase line over reset, a frame and the next first edge. The first frame after reset is valid:
+reset holds the sequencer in tracking while the clock generator keeps clocking the CMFB, so rst_n
+must be held low with clk running for at least 1 us.
+
+The model (adc10/model.py) takes C1/C2 at every trim code, the amplifier's static transfer, both
+comparator thresholds and noise from block runs at the bench's own corner and mismatch sample,
+and finds each sample's trim code on block runs at tt, 27 C and 1.8 V. adc_dc computes the model's
+code for its input beside each transistor conversion (model_agreement). Noise is an estimate from
+.noise, because ngspice has no periodic noise analysis, and it leaves the stretch row sndr about
+1 dB above its 60 dB line. doc/dc_margin.md (`make dc-margin`) traces every adc_dc code to its
+digits against the ideal stream and the model.
+
+The production trim code is 17, the code at which trim_steps puts C1 nearest C2 on the extracted
+array at tt, averaged over both halves (-0.010%); the model picks 17 or 18 for its mismatch
+samples. `make trim` ran the tester's search (trim/search.py) on transistors at tt once, before
+the comparator's bleeders, and picked code 28 from a carry step of +0.64 LSB. Its codes jump by
+about 0.9 LSB between neighbouring inputs at places that are not all first-digit carries, which the
+search takes for radix error, so its code is not used (signoff/pending, trim_search). On the
+extracted array the trim steps are 0.031% to 0.068% over the four corners, monotonic at each
+(doc/layout.md). The crossing corners are recorded in doc/crossings.md (`make crossings`).
+
+The logic's self-checking bench (logic_sim) checks 9325 frames from the project's digit arithmetic,
+releases reset at ten phases of the clock with no unknown output, and catches the planted
+chain-restart fault. The stock OpenROAD flow (logic_flow, sky130hd, slow and fast corners, 5%
+derate) routes with no violation, with 44.64 ns of setup slack and 0.28 ns of hold slack.
 
 ## Layout
 
@@ -109,11 +138,15 @@ make check    # the test command: unit tests, then signoff run on every configur
 ```
 
 `make check` is what CI runs (`.ci/run`). Other targets: `make test` (unit tests alone),
-`make -f logic.mk logic-sim` (the logic's Icarus bench), `make layouts` (the drawn leaves under
+`make -f logic.mk logic-sim` (the logic's Icarus bench), `make -f logic.mk logic-flow` (the
+logic's stock OpenROAD flow, work area in build/logic_flow), `make layouts` (the drawn leaves under
 build/layout/), `make crossings` (block benches at the crossing corners, outside CI, written to
 doc/crossings.md), `make subadc-load` (the sub-ADC's load on the residue and input nets, which
 benches/core_settle.sp puts in its place), `make ota-dc-clocked CORNER=ss` (ota_dc with the
-CMFB clocked, one corner), `make clkgen-frame CORNER=tt` (glitch count over a frame).
+CMFB clocked, one corner), `make clkgen-frame CORNER=tt` (the glitch count of one corner),
+`make trim` (the tester's trim search on transistors at tt, outside CI, which writes
+trim/production_code) and `make datasheet DATASHEET_RUN="..."` (the datasheet's tables and curves
+from the whole run left in build/signoff).
 
 ## What it needs
 
@@ -122,7 +155,8 @@ CMFB clocked, one corner), `make clkgen-frame CORNER=tt` (glitch count over a fr
 - ngspice 45 with d_cosim and Icarus Verilog (the logic under ngspice), xschem (leaf netlists), Yosys
   with read_slang (the logic's kit-cell view), Magic, netgen and KLayout (layout, its checks and its
   picture, with the klayout Python module in `$PYTHON_EXE`), and the sky130A PDK in `$PDK_ROOT`.
-- Python 3 with numpy and pytest (requirements.txt).
+- OpenROAD with its stock flow in `$FLOW_HOME` (the logic's flow bench, logic_flow).
+- Python 3 with numpy, pytest and matplotlib (requirements.txt).
 
 ## Layout of the tree
 
@@ -133,39 +167,44 @@ CMFB clocked, one corner), `make clkgen-frame CORNER=tt` (glitch count over a fr
 | layout/ | Magic Tcl scripts of the drawn leaves and of the core's placement |
 | rtl/ | adc10_ctrl, adc10_correct, adc10_logic |
 | benches/ | ngspice testbenches |
-| adc10/ | measurement code (settling, gain, phase margin, code error) and the conversion bench |
-| scripts/ | Yosys script, the translator of the gate-level logic into kit-cell SPICE, the writer of the crossing record |
+| adc10/ | measurement code (settling, gain, phase margin, code error, glitches, histogram DNL), the conversion and kick benches, the model and its block runs |
+| trim/ | the tester's trim search (`make trim`) and the production trim code |
+| flow/ | the logic's configuration and constraints for the stock OpenROAD flow |
+| scripts/ | Yosys script, the translator of the gate-level logic into kit-cell SPICE, the logic's vectors and flow script, the writers of the crossing record, the datasheet tables and its plots |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
-| doc/ | design review, design failures, layout notes and picture, review records, crossing record |
+| doc/ | datasheet and its curves, design review, design failures, layout notes and picture, review records, crossing record |
 | tests/ | unit tests, their cases, and planted faults |
 
 ## Bench run times
 
-Single-run CPU time at tt, one ngspice thread, measured with `signoff sim` on this machine unless
-the row names the whole run:
+Single-run CPU time at tt, one ngspice thread, from `time` of `signoff sim` on this machine while
+other runs loaded it, unless the row says otherwise:
 
 | Bench | CPU time | Budget |
 |---|---|---|
-| bias_startup | 3 s | 1 min |
-| clkgen_phases | 207 s (with the sub-ADC as load) | 1 min (missed) |
-| ota_dc | 149 s (30 s at ff, 157 s at ss) | 1 min (missed) |
-| ota_stb | 4 s | 1 min |
-| switch_pole | 5 s | 1 min |
-| switch_pole_hold | 8 s | 1 min |
-| mdac_settle | about 1 min (largest of the four corners in the whole run) | 1 min |
-| mdac_settle of signoff/mdac.toml (benches/core_settle.sp) | 44 s | 1 min |
-| comp_offset | 10 s nominal, 9 s a mismatch sample | 15 s a sample |
-| trim_steps | 40 s (32 codes) | 1 min |
-| adc_dc | 6.1 min an input (365 s user time of `signoff sim` at vin = 0.2 V on a loaded machine, where the same run of the previous revision took 565 s) | 2 min an input (missed) |
-| adc_tt | three runs of one input each, in parallel, about 31 min each (whole run of 53c51da, before the settling frame was dropped) | 12 min (missed) |
-| logic_sim | 1 s | 1 min |
+| bias_startup | 6 s | 1 min |
+| clkgen_phases | 289 s (with the sub-ADC as load) | 1 min (missed) |
+| clkgen_frame | 183 s | 1 min (missed) |
+| kick_decisions | 6.2 to 7.0 min at ss and ff_1v62 (threshold search and four cases) | 1 min (missed) |
+| ota_dc | 159 s | 1 min (missed) |
+| ota_stb | 24 s | 1 min |
+| switch_pole | 16 s | 1 min |
+| switch_pole_hold | 26 s | 1 min |
+| mdac_settle | 294 s | 1 min (missed) |
+| mdac_settle of signoff/mdac.toml and signoff/core.toml | 129 s and 135 s | 1 min (missed) |
+| comp_offset | 23 s nominal at ff_1v62, about 20 s a mismatch sample | 15 s a sample (missed) |
+| trim_steps | 115 s (32 codes) | 1 min (missed) |
+| model | 50 s nominal and 57 s a sample at tt, 97 to 103 s a sample at ss and ff_1v62 | 1 min a sample (missed at ss and ff_1v62) |
+| adc_dc | 489 to 523 s an input, of which about 33 s are the model's block runs in a thread beside the converter | 2 min an input (missed) |
+| adc_tt | three runs of one input each, in parallel, about 31 min each (whole run of 53c51da) | 12 min (missed) |
+| logic_sim | 21 s | 1 min |
+| logic_flow | 193 s (one thread, mostly the router's pin access) | none set |
 
-Outside CI: `make logic-check` takes about 20 CPU-minutes a corner (both logic views agreed at tt
+Outside CI: `make trim` took 246 CPU-minutes (eight runs of four conversions at once, 42.5 minutes
+of wall time), `make logic-check` about 20 CPU-minutes a corner (both logic views agreed at tt
 with one settling frame before that frame was dropped; it was not rerun since), `make amp-offset`
 16 CPU-minutes, `make cmc-start` 12.8 CPU-minutes for its two runs, `make subadc-load` 5 s, `make
-ota-dc-clocked` about 20 CPU-seconds a corner, `make crossings` 8 CPU-minutes (18 runs, two at a
-time), and `make clkgen-frame CORNER=tt` (every phase line over reset and a whole frame, glitches
-counted) about 8 CPU-minutes. The converter runs are slow because every clock edge moves the clock
-generator, the comparators and the logic. On this machine the CPU times above were read while other
-runs loaded it, and the same adc_dc run took about twice the time recorded for it in the previous
-revision.
+ota-dc-clocked` about 20 CPU-seconds a corner and `make crossings` 8 CPU-minutes (18 runs, two at a
+time). The converter runs are slow because every clock edge moves the clock generator, the
+comparators and the logic. With the default solver an adc_dc run took 6.2 CPU-minutes at tt on the
+idle machine, and more than 12.4 with KLU, which is therefore not used.

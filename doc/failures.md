@@ -17,6 +17,9 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Top-plate lead of 0.09 ns at ss.** The hold-phase top-plate path has one gate more than its bottom-plate path. Two delay cells now separate the advanced and delayed phases, for a lead of 0.35 ns or more (clkgen_phases).
 - **Strobe inside the hold-phase kick.** The strobe followed p1d by 0.2 to 0.7 ns, so the comparators decided while p1d pulled the residue towards D·Vref (0.25 V at tt in a copy of mdac_settle with the real sub-ADC). A 14 um resistor into a 5 um MIM square gave only a few ns. The delay is now 100 um of res_high_po into an 18 um square, about 50 ns at tt, and a pull-up restores its node in every high half, because otherwise the node starts each low half short of the rail and the delay shrinks from cycle to cycle. ld ends the strobe with the hold phase (clkgen_phases at tt: 49.5 ns after p1d, 71.2 ns before it opens).
 - **Tracking decode glitch.** The NANDs that end tracking took first and the delayed clock ckbd. first rose at the cycle 1 edge while ckbd still stood high from the previous low half, so ptd and ptdb fell for 0.9 ns during tracking. They now take firstd, whose RC is longer than that of ckbd (make clkgen-frame at tt: no glitch on ptd).
+- **C2's bottom plate opened in every non-overlap gap.** pcv, which holds C2's bottom plate on the output in both conversion phases, was the OR of the delayed amplification phase and the delayed hold phase, so it fell in each gap between them: 17 dips on pcv and on pcvb over a frame at tt (clkgen_frame on the revision before the fix, 34 glitches). The charge on the summing node was kept, because the top plates had opened first, but a switch line must not move between phases. pcv is now the NOR of the two tracking lines (tra, trd), so it closes once after the bottom-plate sampling edge and opens before tracking starts again, and the same bench counts no glitch on any line. The NOR's series PMOS are 4 um, because it now drives the pcvb driver directly.
+- **Settling bench lost its step (open).** mdac_settle forces the output to -0.8 V after sampling and releases it at the edge that starts cycle 2. Since pcv became the NOR of the tracking lines, C2's bottom plate is on the output during that force, and at ff and ff_1v62 the residue then moves only 0.418 and 0.469 V, so the settling script finds no full-scale step (clean-clone runs of 42484d8 and 944dee4; tt and ss still read 35.85 and 58.73 ns). The bench's start has to be set again with the new phase timing.
+- **Glitch bench too slow for CI.** clkgen_frame with a 0.1 ns step limit took 8 CPU-minutes a corner. With 0.5 ns it takes about 3, and on the revision before the pcv fix it counts the same 17 dips on pcv and on pcvb as the finer run did, so the coarser step still resolves them.
 
 ## Amplifier and common-mode feedback
 
@@ -35,6 +38,7 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Shared tails and tail size.** One tail per pair reproduced the failure (30 to 88 mV). Tails of 0.5/1 um matched poorly (61 to 78 mV worst of 16 samples), and tails of 2/4 um corrected too little (35 to 37 mV at ss and ff_1v62). The tails are 1/2 um.
 - **Strobe edge.** The trips moved about 6 mV with the strobe's edge rate. The comparator buffers its strobe inside the cell.
 - **Simulator time step.** With the default trtol the latch resolved the wrong way at up to 100 mV of overdrive. comp_offset sets trtol=1.
+- **Decision held by the last input (open).** kick_decisions at ff, 1.62 V, 105 C decided 0 on a residue 30 mV above the upper comparator's own threshold (225.9 mV against 195.8 mV) after a first digit of +1, while the same residue after a first digit of -1 gave +1. The waveform of that case showed the residue recovered from p1d's kick to within 1 mV before the strobe, and the comparator's own kickback pulling its signal pair down by about 30 mV as it evaluated. We took the cause to be the input devices' source nodes, which float while the tails are off and keep the last large input, and gave each a bleeder to vssa. With 0.42/20 um bleeders the case decided +1 (no wrong decision at ff_1v62, static trip 183.25 mV against a 180 mV tap), but every bench that holds the comparator then lost its operating point at ss, -40 C (the clean-clone run of 42484d8: all eight adc_dc inputs, kick_decisions, clkgen_phases, clkgen_frame and the model at ss). At 0.42/8 um the operating point converges at every corner, but the wrong decision is back (kick_decisions at ff_1v62: residue 224.4 mV against 194.2 mV decided 0), so the 20 um result is not trusted as a fix, and the cause is not confirmed. kick_decisions stays on signoff/pending.
 
 ## Settling bench
 
@@ -59,6 +63,13 @@ The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a 
 - **Clocked reading not settled at ss (open).** At tt, ff and ff_1v62 the clocked bench reads 104.46, 99.74 and 90.43 dB, which is 0.27 dB, 0.20 dB and 0.18 dB above the old DC bench (104.10, 99.42 and 90.28 dB, `signoff sim signoff/adc10.toml ota_dc --corner ...`) for the removed 0.9 MΩ load. A DC sweep of the new network with the CMFB frozen (by hand) reads 104.37, 99.62 and 90.46 dB, so the clocked CMFB itself moves the figure by 0.12 dB or less there. At ss the clocked bench reads 104.51 dB least, at the centre, and 106.83 and 106.94 dB at -0.8 and +0.8 V, where the DC bench reads 102.63 dB and the unloaded DC sweep 102.97 dB. At ±0.8 V the CMFB switches kick the output common mode at the c2 to c1 edge, so that it spans 0.9063 to 0.9215 V within c1 (1.5 mV at the centre), and it is still moving when c1 ends. The input follows it, and the ends read 107.31 and 107.81 dB (at -0.8 V) when taken 5 and 10 ns before the edge (by hand from the saved waveforms). Six more cycles at every level, and a feedback network that carries only the differential output, moved the ends by about 1 dB, but not towards the DC value. At ss the clocked figure is a transient of the common-mode loop rather than a DC gain, so ota_dc keeps the DC equivalent of the CMFB.
 
 - **Local gain 8 dB high at ±0.6 V at ff (ota_dc).** The summing nodes sat at 0.9 V, where reltol 1e-6 resolves a node only to 0.9 µV, while a 10 mV output step moves the input by about 90 nV, so the reading depended on where Newton stopped (108.72 dB against 100.3 dB either side). A fine sweep showed a false 386 nV input step near -0.622 V, and vin at reltol 1e-6 and 1e-7 differed by 272 nV. The bench now refers every source to vssa, which sits at -0.9 V against the simulator's ground, so the summing nodes solve near 0 V and reltol 1e-6 and 1e-7 agree within 1 pV. ff now reads 99.42 to 101.15 dB across the nine levels and the least gain is unchanged at every corner (`signoff sim signoff/adc10.toml ota_dc --corner C`). The reference costs true gmin stepping at tt, ss and ff_1v62, 128 to 157 CPU-seconds a run.
+
+## Model
+
+- **Gain sweep too slow.** A DC sweep of the ota_dc loop fell back to gmin stepping at every point, about 5 s a point, so 41 points took 236 s. The model reads the amplifier's input at three output levels (-0.82, 0 and +0.82 V) at reltol 1e-4 and fits a quadratic, with the CMFB's offset given by a behavioural source in place of a first operating point.
+- **Sampled noise read 395 uV instead of about 60 uV.** The noise was read from the top plate to the input pin, so the pin's wideband noise was integrated. It is now read across the capacitors, top plate against the C1 and C2 bottom plates.
+- **Header rewrite for the trim at tt.** The pattern for the resistor and capacitor corner file also matched its `__lin` companion. The pattern is tighter, and each one must match exactly once.
+- **Trim slips that the trim absorbs.** A trim bit wired to the wrong number of units, or C2's copy wired at another code, moves C1/C2 by at most 0.8%, and the model's trim brings the peak DNL back within about 0.16 LSB, so neither can fail a DNL row. The planted array fault is a slip of the common-centroid pattern instead (B A B B for B A A B), which puts one C1 unit on C2 on each side.
 
 ## Logic
 

@@ -1,0 +1,181 @@
+# adc10 datasheet
+
+adc10 is a 10-bit, 250 kS/s fully differential cyclic ADC hard macro in SkyWater sky130 for the telemetry path of a power-management chip. It converts rail voltages, load-current sense outputs and a temperature channel that arrive differential from the chip's input multiplexer. Full scale is ±0.8 V differential around a 0.9 V common mode, so one LSB is 1.5625 mV. The macro runs from a 1.62 to 1.98 V supply over -40 to 105 C, and a 4 MHz clock gives sixteen cycles a conversion.
+
+One MDAC with one two-stage amplifier resolves a 1.5-bit digit in every clock cycle. The input is bottom-plate sampled onto equal sampling and feedback capacitors (C1, C2). A holding capacitor C3 keeps the residue while C1 and C2 take it back, and C3 is reset in every input-sample phase, so no charge carries into the next conversion. A 1.5-bit sub-ADC of two StrongARM comparators at ±Vref/4 picks the digit, and redundant-digit correction in the logic turns the ten digits into the output code. A 5-bit trim on C1 sets the interstage gain.
+
+## Block diagram
+
+```
+ vinp/vinn ─►┌──────────── mdac ─────────────┐
+             │ mdac_array ◄─► ota ◄─► cmfb    ├─► residue (outp/outn)
+ vrefp/vcm/  │ C1 C2 C3, trim, switches       │        │
+ vrefn ─────►└──────────────▲─────────────────┘        ▼
+                            │ switch phases     subadc: subadc_front (ladder, input select) + 2 × comp
+ clk ─► adc10_logic ─► clkgen (non-overlap, drivers, sub-DAC decode) ◄── dp, dn ───┘
+        │  ▲ digits                                                     │
+        │  └────────────────────────────────────────────────────────────┘
+        └─► dout[9:0], valid           bias ─► cascode bias lines to ota, cmfb
+```
+
+| Block | Contents | View in the tables |
+|---|---|---|
+| bias | beta multiplier with a poly resistor and a start-up branch, cascode bias lines | drawn, extracted |
+| ota | folded-cascode first stage with an lvt NMOS input pair, common-source second stage, Miller compensation with nulling resistors | drawn, extracted |
+| cmfb | switched-capacitor common-mode feedback | drawn, extracted |
+| mdac_array | C1, C2, C3 (cap_mim_m3_1, 1.0 pF a side each), trim array with series bridge, MDAC switches | drawn, extracted |
+| subadc_front, comp | resistor ladder for the thresholds at vdda/2 ± vdda/18, input select, two StrongARM comparators | schematic |
+| clkgen | non-overlapping phases, switch drivers, sub-DAC decode, comparator strobe | schematic |
+| adc10_logic | sequencer, digit correction, output register (SystemVerilog) | RTL, or its kit-cell netlist as transistors |
+
+The comparator thresholds come from the supply, not from the reference. They move by ±20 mV over the supply range, well inside the ±200 mV that the redundancy absorbs, and the reference pins carry only switched-capacitor charge.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
+| vddd, vssd | supply | clock generator and logic supply, 1.62 to 1.98 V |
+| vinp, vinn | input | 0.9 V ± 0.4 V each, ±0.8 V differential full scale |
+| vrefp, vrefn, vcm | input | 1.3 V, 0.5 V and 0.9 V from an outside reference, at most 0.5 uA DC each |
+| clk | input | 4 MHz, 50% duty |
+| rst_n | input | asynchronous, active low |
+| trim[4:0] (trim4 to trim0) | input | static, binary, code 16 is mid-range |
+| dout[9:0] | output | offset binary, updated once a frame |
+| valid | output | high for one clk cycle after every frame, whether the code changed or not |
+
+The logic forms S = Σ D_k·2^(10−k) over the ten digits and gives dout = floor(S/2) + 512, clipped to 0 to 1023. An ideal converter then has its code edges 0.25 LSB below k·1.5625 mV and reads at most 0.75 LSB from a code's centre. Every error figure below is read against the code's centre, vin / 1.5625 mV + 512.
+
+## Timing
+
+A frame has 16 clk cycles of 250 ns (4 us). The logic counts cycles from 0, and the rising edge after rst_n is released starts cycle 1. In the conversion cycles the amplification phase (Φ2) takes the clock-high half and the hold phase (Φ1i) the clock-low half. Non-overlap gaps are 2 to 5 ns.
+
+```
+cycle     0 (reset)       |   1   |   2   |   3   |  ...  |  10   |  11   |  12   |  13   |  ...  |  15   |   0   |   1
+clk       ‾‾__‾‾__‾‾__‾‾__‾‾‾‾____‾‾‾‾____‾‾‾‾____ ...    ‾‾‾‾____‾‾‾‾____‾‾‾‾____‾‾‾‾____ ...    ‾‾‾‾____‾‾‾‾____‾‾‾‾____
+rst_n     __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+tracking  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+sample                        ^                                                                                       ^
+phase                             Φ2  Φ1i Φ2  Φ1i   ...   Φ2  Φ1i
+decisions                      D1      D2      D3   ...       D10
+dout      ==== 0 =========================================================X new code======================================
+valid     ________________________________________________________________/‾‾‾‾‾‾‾\_______________________________________
+```
+
+- **Sampling instant.** The falling clk edge in cycle 1 ends tracking, and the sampling switches open there. The comparators see vin through the input select and evaluate just after the switches open, which gives D1.
+- **Decisions.** In cycles 2 to 10 the comparators evaluate late in Φ1i on the held residue, once the hold loop has recovered from C1 and C2 closing onto the output, and give D2 to D10.
+- **Output.** The logic has all ten digits in cycle 11. dout and valid change on the rising edge that starts cycle 12, 2.625 us (10.5 cycles) after the sampling instant, and valid falls one cycle later. dout holds its code until the next frame.
+- **Tracking.** The MDAC tracks from the falling edge in cycle 11 to the sampling instant of the next frame, and the amplifier outputs are held at vcm meanwhile.
+- **Reset.** rst_n is asynchronous and holds the sequencer in tracking while the clock generator keeps clocking the CMFB. At power-up rst_n must be held low for at least 1 us with clk running, so that the common-mode loop settles. The first frame after reset is then valid. With the CMFB node started at either rail, make cmc-start read code 640 for 0.2 V on that first frame at tt (reset held 1.18 us).
+
+## Electrical characteristics
+
+The rows below are the specification's, with the project's own rows after them. Each row is judged at four corners, and the table gives the least, typical and greatest value over them.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss | slow | 1.62 V | -40 C | high |
+| ff | fast | 1.98 V | 105 C | low |
+| ff_1v62 | fast | 1.62 V | 105 C | low |
+
+The source column says what each figure was simulated on. The drawn leaves (bias, ota, cmfb, mdac_array) are extracted from their layout wherever a bench holds them, and the comparators, the sub-ADC front end and the clock generator are still schematics. A row about a drawn block whose bench also holds the sub-ADC or the clock generator is marked as extracted with those schematics around it, and a row about an undrawn block the other way round. The converter rows hold both and are marked as extracted core with a schematic clock generator and sub-ADC.
+
+The tables of this revision come from single runs at tt of the benches named in them, so their min, typ and max are the tt value alone, and the converter rows are not run. After a whole run (make check), `make datasheet DATASHEET_RUN="..."` writes them again over all four corners, with rows that the run lacks printed as pending when signoff/pending lists them, and otherwise stops with an error.
+
+<!-- BEGIN GENERATED TABLES -->
+
+The tables below are generated by scripts/datasheet.py from the spec/values.csv files of the clean-clone .ci/run of revision 944dee4. Do not edit them by hand. Min and max are taken over every corner, input and sample that the row holds. Typ is the value at tt, or the worst at tt where the row has several inputs or samples. Worst at names the run of the value furthest toward the limit.
+
+### Macro (signoff/adc10.toml)
+
+| Row | Description | Limit | Min | Typ | Max | Unit | Worst at | Source | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| main_typical | whole macro with the synthesised logic as kit-cell transistors, DC inputs against the ideal code | ≤ 2 | 0 | 0 | 0 | LSB | tt | extracted core, schematic clock generator and sub-ADC, logic as kit-cell transistors | adc_tt |
+| power | all supplies and reference pins, all blocks and logic as transistors, converting at 250 kS/s | ≤ 1.5 | 1.018 | 1.019 | 1.019 | mW | tt | extracted core, schematic clock generator and sub-ADC, logic as kit-cell transistors | adc_tt |
+| amp_gain | amplifier DC gain, least over the ±0.8 V differential output range, extracted | ≥ 72 | 90.28 | 104.1 | 104.1 | dB | ff_1v62 | extracted (schematic sub-ADC around it) | ota_dc |
+| amp_pm_dm | differential loop phase margin in the amplification phase, extracted | ≥ 55 | 89.19 | 93.22 | 98.35 | deg | ff | extracted (schematic sub-ADC around it) | ota_stb |
+| amp_pm_cm | common-mode loop phase margin in the amplification phase, extracted | ≥ 45 | 68.08 | 72.34 | 80.1 | deg | ff | extracted (schematic sub-ADC around it) | ota_stb |
+| amp_pm_hold | least of the differential and common-mode phase margins in the hold phase, extracted | ≥ 45 | 68.44 | 73.12 | 80.66 | deg | ff | extracted (schematic sub-ADC around it) | ota_stb |
+| residue_settle | residue within 0.5 LSB (0.78 mV) of its final value after a full-scale step, from the start of amplification, extracted | ≤ 100 | pending | pending | pending | ns |  |  | mdac_settle |
+| bias_startup | reference current within 2% of its final value after the supply ramp ends, worst of a fast and a slow ramp | ≤ 5 | 0 | 0 | 0.2005 | us | ss | extracted | bias_startup |
+| comp_threshold | largest comparator threshold error from ±Vref/4 with mismatch, against the ±200 mV that redundancy absorbs | ≤ 100 | 1.25 | 13.25 | 13.25 | mV | tt sample 14 | schematic | comp_offset |
+| dc_error | eight DC inputs against the ideal code, offset included, production trim, nominal devices | ≤ 2 | 0 | 0.84 | 1.24 | LSB | ff vin=0.509 | extracted core, schematic clock generator and sub-ADC | adc_dc |
+| model_agreement | model codes against transistor codes on the eight DC inputs, same trim code, parameters from the same corner | ≤ 1 | 0 | 1 | 1 | LSB | tt vin=-0.781 | extracted core, schematic clock generator and sub-ADC | adc_dc |
+| dnl_trimmed | peak DNL after trim with fixed-seed capacitor mismatch, model with the corner's block parameters | ≤ 0.5 | 0.0078 | 0.0234 | 0.0469 | LSB | ff_1v62 sample 2 | model | model |
+| dnl_untrimmed (stretch) | peak DNL at mid-code trim with fixed-seed capacitor mismatch, model | ≤ 1 | 0.0859 | 0.1328 | 0.1563 | LSB | ff_1v62 sample 3 | model | model |
+| sndr (stretch) | SNDR of a near full-scale sine on the model, noise estimated from .noise | ≥ 60 | 60.58 | 60.9 | 61.06 | dB | ff_1v62 sample 1 | model | model |
+| logic_bench | self-checking bench around the model: mismatched codes and protocol errors | ≤ 0 | 0 | 0 | 0 | count | tt | RTL in Icarus | logic_sim |
+| logic_reset | reset test in Icarus: output bits unknown after reset | ≤ 0 | 0 | 0 | 0 | count | tt | RTL in Icarus | logic_sim |
+| logic_setup | worst setup slack of the routed logic at its slow and fast corners with a 5% derate | ≥ 0 | 44.64 | 44.64 | 44.64 | ns | tt | routed logic | logic_flow |
+| logic_hold | worst hold slack of the routed logic at its slow and fast corners with a 5% derate | ≥ 0 | 0.28 | 0.28 | 0.28 | ns | tt | routed logic | logic_flow |
+| logic_route | violations left by the router in the logic's stock flow | ≤ 0 | 0 | 0 | 0 | count | tt | routed logic | logic_flow |
+| phase_gap | least non-overlap between the amplification and hold phases at the switch gates | ≥ 2 | 2.097 | 2.619 | 3.782 | ns | ff | schematic (extracted mdac_array around it) | clkgen_phases |
+| phase_gap_max | largest non-overlap between the amplification and hold phases at the switch gates | ≤ 5 | 2.251 | 2.795 | 4.022 | ns | ss | schematic (extracted mdac_array around it) | clkgen_phases |
+| phase_lead | least lead of a top-plate switch opening over its bottom-plate switch | ≥ 0.1 | 1.119 | 1.428 | 2.137 | ns | ff | schematic (extracted mdac_array around it) | clkgen_phases |
+| strobe_after_hold | comparator latch evaluating after p1d closes, so the hold loop has recovered from C1 and C2 closing onto the output | ≥ 25 | 36.26 | 49.56 | 66.12 | ns | ff_1v62 | schematic (extracted mdac_array around it) | clkgen_phases |
+| strobe_after_amplify | comparator latch evaluating after the amplification phase ends | ≥ 25 | 41.3 | 55.37 | 74.86 | ns | ff_1v62 | schematic (extracted mdac_array around it) | clkgen_phases |
+| strobe_lead | comparator latch evaluating before p1d opens, so its kickback settles while C1 and C2 still sample | ≥ 30 | 52.42 | 71.21 | 85.27 | ns | ss | schematic (extracted mdac_array around it) | clkgen_phases |
+| kick_decisions | wrong decisions on residues 30 mV either side of the upper comparator's own threshold, after a first digit of each sign, with the hold-phase kick | ≤ 0 | 0 | 0 | 1 | count | ff_1v62 | schematic (extracted core around it) | kick_decisions |
+| phase_glitches | glitches on every phase line over reset, a whole frame and the first edge of the next | ≤ 0 | 0 | 0 | 0 | count | tt | schematic (extracted mdac_array around it) | clkgen_frame |
+| dnl_trimmed_typical | peak DNL after trim on the model, nominal devices at tt | ≤ 0.5 | 0.0156 | 0.0156 | 0.0156 | LSB | tt | model | model |
+| trim_monotonic | least step of C1 against C2 between neighbouring trim codes, both sides | ≥ 0 | 0.03061 | 0.03711 | 0.04379 | % | ff_1v62 | extracted | trim_steps |
+| switch_pole | pole of the top-plate switch against the loop's unity-gain frequency in the amplification phase | ≥ 3 | 8.69 | 19.86 | 23.05 |  | ss | extracted (schematic sub-ADC around it) | switch_pole |
+| hold_switch_pole | pole of the C3 feedback switch against the loop's unity-gain frequency in the hold phase | ≥ 3 | 5.578 | 14.55 | 19.2 |  | ss | extracted (schematic sub-ADC around it) | switch_pole_hold |
+| comp_threshold_corners | comparator threshold error with 16 fixed-seed mismatch samples at the other three corners | ≤ 100 | 4.75 | not at tt | 28.25 | mV | ss sample 16 | schematic | comp_offset |
+
+- residue_settle: pending, because mdac_settle (real clock generator and sub-ADC) forces the output to -0.8 V after sampling, and since pcv became the NOR of the tracking lines C2's bottom plate is on the output during that force; at ff and ff_1v62 the residue then moves only 0.418 and 0.469 V, so no full-scale step is applied and the bench gives no figure (clean-clone run of 944dee4, and the same in the run of 42484d8); tt reads 35.85 ns and ss 58.73 ns, and the core's own rows in signoff/mdac.toml and signoff/core.toml, with ideal phases, are not affected; the bench's start must be set with the new phase timing.
+- kick_decisions: unmet at ff_1v62 (1 count), pending, because at ff_1v62 the upper comparator decides 0 on a residue 30 mV above its own threshold after a first digit of +1 (224.4 mV against 194.2 mV, signoff sim of kick_decisions at ff_1v62), and decides right after -1; tt, ss and ff showed no wrong decision in earlier runs; source-node bleeders of 0.42/20 um removed it but lost the operating point at ss, and at 0.42/8 um it is back (doc/failures.md, Sub-ADC); first and second attempts, cause not confirmed.
+
+### MDAC core, leaves extracted one by one (signoff/mdac.toml)
+
+| Row | Description | Limit | Min | Typ | Max | Unit | Worst at | Source | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| core_settle | residue within 0.5 LSB (0.78 mV) of its final value after a full-scale step, from the start of amplification, on the extracted core | ≤ 100 | 31.44 | 41.9 | 72.49 | ns | ss | extracted | mdac_settle |
+
+### Placed MDAC core, extracted as one (signoff/core.toml)
+
+| Row | Description | Limit | Min | Typ | Max | Unit | Worst at | Source | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| placed_settle | residue within 0.5 LSB (0.78 mV) of its final value after a full-scale step, on the placed and extracted core | ≤ 100 | 31.04 | 41.08 | 71.3 | ns | ss | extracted | mdac_settle |
+
+<!-- END GENERATED TABLES -->
+
+## Trim
+
+The interstage gain is set by a 5-bit binary trim on C1 (0.5 fF steps, 0.05% of C1, 0 to 15.5 fF), with the three finest bits through a series bridge. C2 carries a copy of the trim array wired to code 16, so code 16 is mid-range and the trim spans about ±0.8%. The trim pins are static and must not move while the macro converts.
+
+The production code is 17 (trim/production_code). It was found once at tt, 27 C and 1.8 V, and is held at every corner and temperature. It is the code at which trim_steps puts C1 nearest C2 on the extracted array, averaged over both halves (-0.010%). It was not found from converter codes, because the tester's trim script, which forces DC inputs either side of the major carry transitions and picks the code from the radix error, is not built yet.
+
+On the extracted array the trim steps are 0.031% to 0.068% over the four corners and monotonic at each (trim_monotonic below). doc/layout.md describes the trim array and its copy.
+
+## Curves
+
+Every curve below was made by scripts/plots.py from the run folders that signoff left. At this revision they come from single runs at tt of the working tree at revision a6c9f30 (`signoff sim signoff/adc10.toml BENCH --corner tt`), and each figure's footer names its run and netlist. `make datasheet` draws them again at all four corners from a whole run.
+
+![Residue settling after a full-scale step](residue_settling.png)
+
+Residue settling (mdac_settle at tt, `signoff sim` of the working tree at a6c9f30, extracted array, amplifier, CMFB and bias with the schematic clock generator and sub-ADC around them). The output is held at -0.8 V differential and then amplified to +0.8 V. The right panel shows the distance from the final value against the 0.78 mV (0.5 LSB) band. settle_ns = 41.98 at tt.
+
+![Amplifier DC gain at nine output levels](amplifier_gain.png)
+
+Amplifier DC gain at nine differential output levels from -0.8 to +0.8 V (ota_dc at tt, `signoff sim` of the working tree at a6c9f30, extracted amplifier, CMFB, array and bias with the schematic sub-ADC as load). Each point is the local gain from ±10 mV steps about the level, computed from the table the bench writes (ota_dc.txt). The bench replaces the clocked CMFB by its DC equivalent (see Open items).
+
+![Drawn leaves of the MDAC core](core_layout.png)
+
+Layout of the drawn core mdac (194.8 × 144.8 um) with the amplifier, CMFB and capacitor array, drawn from the GDS that `make layouts` builds (`make layout-png`). It shows the layout itself, not a simulation.
+
+The DNL of the model after trim is not shown yet: the model bench prints its peak DNL but writes no per-code table, and scripts/plots.py draws model_dnl.png once it writes dnl.txt (columns code and DNL in LSB) in each of its run folders.
+
+## Open items
+
+The following items stand on signoff/pending at this revision, and no release is cut while one does:
+
+- kick_decisions misses at ff, 1.62 V: after a first digit of +1 the upper comparator decides 0 on a residue 30 mV above its own threshold. The cause is not confirmed (see the project's design failure notes, Sub-ADC).
+- The tester's trim search ran once on transistors and picked code 28, which is not used, because its code steps hold jumps that it takes for radix error. The production code 17 comes from the capacitor ratio at tt (see Trim).
+- The model leaves out the amplifier's finite gain in the hold phase, the reference drop and settling, estimates the summing-node parasitic, and its runs exceed 1 CPU-minute a sample at ss and ff_1v62.
+- The amplifier's offset is not stored by the tracking reset and enters every residue at about 2.07 times its size. Over 16 mismatch samples at tt the first residue moved by up to 11.9 mV (about 3.6 LSB at the input, sigma 5.7 mV), beyond the 0.5 LSB offset share of the DC error budget, which covers nominal devices only (doc/amp_offset.md).
+- dc_error meets its 2 LSB limit, but the worst inputs sit at 1 LSB or more. doc/dc_margin.md traces them to a residue error that the model lacks (settling, kick, charge injection or the reference drop), not yet separated.
+- ota_dc replaces the clocked CMFB by its DC equivalent. At ss the clocked bench leaves the output common mode settling at ±0.8 V and does not give a DC gain.
+- CI takes far more than its aim of 30 minutes and 150 CPU-minutes, and adc_dc, adc_tt, the model, kick_decisions, clkgen_frame, ota_dc, mdac_settle and clkgen_phases miss their CPU budgets.
+- The curves of this datasheet come from single runs at tt, and the model's DNL curve is not drawn yet.

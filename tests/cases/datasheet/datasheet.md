@@ -1,0 +1,7 @@
+# Demo datasheet
+
+<!-- BEGIN GENERATED TABLES -->
+old table
+<!-- END GENERATED TABLES -->
+
+Tail text.
