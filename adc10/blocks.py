@@ -49,8 +49,8 @@ def typical_header(text):
 # DECKS
 
 PHASES_AMPLIFY = """\
-vpta pta 0 pwl(0 {vdd} 5n {vdd} 6n 0)
-vptab ptab 0 pwl(0 0 5n 0 6n {vdd})
+vpta pta 0 0
+vptab ptab 0 {vdd}
 vp1a p1a 0 0
 vp1ab p1ab 0 {vdd}
 vp2a p2a 0 {vdd}
@@ -61,13 +61,22 @@ vpcv pcv 0 {vdd}
 vpcvb pcvb 0 0
 vptd ptd 0 0
 vptdb ptdb 0 {vdd}
+vdacp dacp 0 {vdd}
+vdacpb dacpb 0 0
 vdacn dacn 0 0
 vdacnb dacnb 0 {vdd}
+vdacz dacz 0 0
+vdaczb daczb 0 {vdd}
 """
 
 
 def ratio_deck(header, netlist, codes):
-    """C1 against C2 at each code, by charge into ideal virtual grounds, as in trim_steps."""
+    """C1 against C2 at each code, from the currents into ideal virtual grounds at 100 kHz.
+
+    C1 is driven through the references, as the DAC connects it in amplification, and C2 through
+    the outputs, both differentially. The imaginary parts give the capacitances, so leakage drops
+    out. At ss the switch resistances move the ratio by 2e-4 at 1 MHz and by 2e-6 at 100 kHz.
+    """
     listed = " ".join(str(code) for code in codes)
     return f"""model ratio: C1 with its trim array against C2, codes {listed}
 .include "{header}"
@@ -80,55 +89,70 @@ vcmsrc vcm 0 0.9
 vinp vinp 0 0.9
 vinn vinn 0 0.9
 
-* TRIM CODE
-.param code=16
-vt0 trim0 0 {{vdd*(code - 2*floor(code/2))}}
-vt1 trim1 0 {{vdd*(floor(code/2) - 2*floor(code/4))}}
-vt2 trim2 0 {{vdd*(floor(code/4) - 2*floor(code/8))}}
-vt3 trim3 0 {{vdd*(floor(code/8) - 2*floor(code/16))}}
-vt4 trim4 0 {{vdd*floor(code/16)}}
+* TRIM CODE, set in the loop
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 0
 
-* PHASES HELD AS IN AMPLIFICATION
+* PHASES HELD AS IN AMPLIFICATION, C1 on the references
 {PHASES_AMPLIFY}
-* C1 STEP, vcm pair until 40 ns
-vdacz dacz 0 pwl(0 {{vdd}} 39n {{vdd}} 40n 0)
-vdaczb daczb 0 pwl(0 0 39n 0 40n {{vdd}})
-vdacp dacp 0 pwl(0 0 40.5n 0 41.5n {{vdd}})
-vdacpb dacpb 0 pwl(0 {{vdd}} 40.5n {{vdd}} 41.5n 0)
-vrefp vrefp 0 1.3
-vrefn vrefn 0 0.5
-
-* C2 STEP
-voutp outp 0 pwl(0 0.9 100n 0.9 101n 1.3)
-voutn outn 0 pwl(0 0.9 100n 0.9 101n 0.5)
+* DRIVES
+vrefp vrefp 0 dc 1.3 ac 1
+vrefn vrefn 0 dc 0.5 ac 1 180
+voutp outp 0 dc 0.9 ac 0
+voutn outn 0 dc 0.9 ac 0 180
 
 xarray vdda vssa vinp vinn vrefp vrefn vcm xp xn outp outn trim0 trim1 trim2 trim3 trim4
 + p1a p1ab p2a p2ab p1d p1db ptd ptdb pta ptab pcv pcvb dacp dacpb dacn dacnb dacz daczb mdac_array
 
 * VIRTUAL GROUNDS
-vrelease release 0 pwl(0 1 10n 1 11n 0)
-eintp qp vcm vcm xp 1e6
-cfp qp xp 1p
-bresetp qp xp i = 1e-3*v(release)*v(qp,xp)
-eintn qn vcm vcm xn 1e6
-cfn qn xn 1p
-bresetn qn xn i = 1e-3*v(release)*v(qn,xn)
+vxp xp vcm 0
+vxn xn vcm 0
 
-.option reltol=1e-7 vntol=1e-10
-.save v(qp) v(qn)
+* The bridge nodes of the trim arrays float in amplification. Ideal inductors hold them at vcm
+* in the operating point, as after the reset, and leave them floating at 100 kHz.
+lbridgep xarray.bridgep vcm 1e9
+lbridgen xarray.bridgen vcm 1e9
+lbridgecp xarray.bridgecp vcm 1e9
+lbridgecn xarray.bridgecn vcm 1e9
+
 .control
+op
+let supply = v(vdda)
+set supply = "$&supply"
+destroy all
 foreach code {listed}
-  alterparam code = $code
-  reset
-  tran 0.5n 160n
-  meas tran p0 find v(qp) at=38n
-  meas tran p1 find v(qp) at=99n
-  meas tran p2 find v(qp) at=159n
-  meas tran n0 find v(qn) at=38n
-  meas tran n1 find v(qn) at=99n
-  meas tran n2 find v(qn) at=159n
-  let ratio_p = (p1 - p0)/(p2 - p1)
-  let ratio_n = (n1 - n0)/(n2 - n1)
+  let bits = $code
+  let level = $supply*(bits - 2*floor(bits/2))
+  alter vt0 dc = level
+  let level = $supply*(floor(bits/2) - 2*floor(bits/4))
+  alter vt1 dc = level
+  let level = $supply*(floor(bits/4) - 2*floor(bits/8))
+  alter vt2 dc = level
+  let level = $supply*(floor(bits/8) - 2*floor(bits/16))
+  alter vt3 dc = level
+  let level = $supply*floor(bits/16)
+  alter vt4 dc = level
+
+  alter vrefp acmag = 1
+  alter vrefn acmag = 1
+  alter voutp acmag = 0
+  alter voutn acmag = 0
+  ac lin 1 100k 100k
+  let charge_p = imag(i(vxp))
+  let charge_n = imag(i(vxn))
+  set c1_p = "$&charge_p"
+  set c1_n = "$&charge_n"
+
+  alter vrefp acmag = 0
+  alter vrefn acmag = 0
+  alter voutp acmag = 1
+  alter voutn acmag = 1
+  ac lin 1 100k 100k
+  let ratio_p = $c1_p/imag(i(vxp))
+  let ratio_n = $c1_n/imag(i(vxn))
   echo "ratio $code $&ratio_p $&ratio_n"
   destroy all
 end

@@ -1,5 +1,7 @@
 """Histogram DNL of a converter from codes of a slow ramp or a uniform input."""
 
+from pathlib import Path
+
 import numpy as np
 
 LEAST_HITS = 64
@@ -26,3 +28,14 @@ def histogram_dnl(found, bits):
 
 def peak(values):
     return float(np.max(np.abs(values)))
+
+
+def write(path, values):
+    """One line a code, the code and its DNL in LSB, for the codes from 1 up that histogram_dnl returns."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("no DNL values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("DNL values must be finite")
+    lines = [f"{code} {value:.6f}" for code, value in enumerate(values, start=1)]
+    Path(path).write_text("\n".join(lines) + "\n")

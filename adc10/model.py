@@ -140,8 +140,10 @@ def sample_figures(root, folder, header, netlist):
     print(f"# thresholds {trimmed.thresholds[0]:+.4f} and {trimmed.thresholds[1]:+.4f} V")
     print(f"# estimate from .noise: {trimmed.sampled_sigma * 1e6:.1f} uV sampled, "
           f"{trimmed.amplifier_sigma * 1e6:.1f} uV at the residue, rms")
+    trimmed_dnl = ramp_dnl(trimmed)
+    dnl.write(folder / "dnl.txt", trimmed_dnl)
     print(f"trim_code = {trim}")
-    print(f"peak_dnl_lsb = {dnl.peak(ramp_dnl(trimmed)):.4f}")
+    print(f"peak_dnl_lsb = {dnl.peak(trimmed_dnl):.4f}")
     print(f"peak_dnl_untrimmed_lsb = {dnl.peak(ramp_dnl(untrimmed)):.4f}")
     print(f"sndr_db = {sndr(trimmed):.2f}")
 

@@ -65,3 +65,23 @@ def test_garbled_codes_fail(found):
 def test_too_few_hits_fail():
     with pytest.raises(ValueError):
         dnl.histogram_dnl(ramp_codes([10] * 2**BITS), BITS)
+
+
+def test_written_table_holds_each_code_and_its_dnl(tmp_path):
+    widths = [HITS] * 2**BITS
+    widths[10], widths[11] = HITS // 2, HITS + HITS // 2
+    values = dnl.histogram_dnl(ramp_codes(widths), BITS)
+    dnl.write(tmp_path / "dnl.txt", values)
+    table = np.loadtxt(tmp_path / "dnl.txt", ndmin=2)
+    assert table.shape == (2**BITS - 2, 2)
+    assert list(table[:, 0]) == list(range(1, 2**BITS - 1))
+    assert table[10 - 1, 1] == pytest.approx(-0.5)
+    assert table[11 - 1, 1] == pytest.approx(0.5)
+    assert table[12 - 1, 1] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("values", [[], [[0.1, 0.2]], [0.1, float("nan")]])
+def test_garbled_dnl_is_not_written(tmp_path, values):
+    with pytest.raises(ValueError):
+        dnl.write(tmp_path / "dnl.txt", np.array(values))
+    assert not (tmp_path / "dnl.txt").exists()
