@@ -11,13 +11,16 @@ from adc10.convert import value
 PERIOD = 250e-9
 MARGIN = 0.030                 # V from the threshold, either side
 MARGIN_TOLERANCE = 0.010       # V; a residue placed further off than this voids the run
+CM_SPREAD = 0.010              # V; residue common mode across the cases
+CMC_TOLERANCE = 0.002          # V; cmc against vbn at t = 0
 EDGE_DELAY = 1.5e-9            # logic outputs move this long after their clock edge
 EDGE = 0.5e-9
+CMC_NODE = "xanalog.xmdac.cmc"
 
 # Each case is a short frame: cycle 0 (tracking from its falling edge), cycle 1 (sampling and D1),
 # then the last conversion cycle, whose amplification and hold phases are those of every cycle.
 CASE_CYCLES = (0, 1, 10)
-TRACKING_CYCLES = (12, 13, 14)         # tracking with the CMFB clocked before the first case
+TRACKING_CYCLES = (14,)                # one tracking cycle, since the CMFB starts settled
 
 
 def converting(cycle):
@@ -145,19 +148,35 @@ def case_deck(header, netlist, root, trim, upper, lower):
         "",
         "xanalog vdda vssa vddd vssd vinp vinn vrefp vrefn vcm clk trim0 trim1 trim2 trim3 trim4 trk first en1 en2 dp dn adc10_analog",
         "",
+        "* CMFB START",
+        "* cmc touches only capacitors and gates, so the operating point leaves the outputs near vdda, and",
+        "* the loop then needs about 3 us to settle at ff_1v62. The comparator trip rises with the residue's",
+        "* common mode (by 51 mV at 133 mV above vcm there), so the outputs start at vcm and cmc at vbn,",
+        "* where the refresh capacitors balance the loop, and both are released at t = 0.",
+        ".param cmc_start=0.8",
+        f".ic v(xanalog.outp)=0.9 v(xanalog.outn)=0.9 v({CMC_NODE})={{cmc_start}}",
+        "",
         "* As in the converter runs, where d_cosim sets trtol to 1.",
         ".option trtol=1",
         f".tran 0.5n {stop:.6g} 0 1n",
-        ".save v(xanalog.outp) v(xanalog.outn) v(dp) v(dn)",
+        f".save v(xanalog.outp) v(xanalog.outn) v(dp) v(dn) v(xanalog.vbn) v({CMC_NODE})",
         ".control",
+        "op",
+        "let balance = v(xanalog.vbn)",
+        "alterparam cmc_start = $&balance",
+        "reset",
         "run",
         "let residue = v(xanalog.outp) - v(xanalog.outn)",
+        "let common = (v(xanalog.outp) + v(xanalog.outn)) / 2",
+        f"meas tran cmc_initial find v({CMC_NODE}) at=0",
+        "meas tran vbn_initial find v(xanalog.vbn) at=0",
     ]
     for index, start in enumerate(starts, start=1):
         amplified = start + 2 * PERIOD + PERIOD / 2 - 1e-9
         decided = start + 3 * PERIOD - 1e-9     # before the edge that would register it
         lines += [
             f"meas tran case{index}_residue find residue at={amplified:.6g}",
+            f"meas tran case{index}_cm find common at={amplified:.6g}",
             f"meas tran case{index}_dp find v(dp) at={decided:.6g}",
             f"meas tran case{index}_dn find v(dn) at={decided:.6g}",
         ]
@@ -175,11 +194,21 @@ def simulate(folder, name, text):
     return (folder / f"{name}.log").read_text(errors="replace")
 
 
+def started(text):
+    """cmc at t = 0, which must be vbn as read from the operating point."""
+    initial, bias = value(text, "cmc_initial"), value(text, "vbn_initial")
+    if abs(initial - bias) > CMC_TOLERANCE:
+        raise SystemExit(f"kick: cmc started at {initial:.4f} V, not at vbn ({bias:.4f} V)")
+    return initial
+
+
 def judge(text, found, high):
-    """Wrong decisions and the least distance of a placed residue from its threshold."""
-    wrong, margins = 0, []
+    """Wrong decisions, the least distance of a placed residue from its threshold, and the spread
+    of the residue's common mode over the cases."""
+    wrong, margins, commons = 0, [], []
     for index, (previous, name, side, target) in enumerate(found, start=1):
         residue = value(text, f"case{index}_residue")
+        common = value(text, f"case{index}_cm")
         threshold = target - side * MARGIN
         margin = side * (residue - threshold)
         if abs(margin - MARGIN) > MARGIN_TOLERANCE:
@@ -188,10 +217,15 @@ def judge(text, found, high):
         decided = convert.decision(value(text, f"case{index}_dp"), value(text, f"case{index}_dn"), high)
         right = expected(name, side)
         print(f"# case {index}: D1 {previous:+d}, {name} threshold {threshold * 1e3:.1f} mV, residue "
-              f"{residue * 1e3:.1f} mV, decided {decided:+d}, expected {right:+d}")
+              f"{residue * 1e3:.1f} mV at {common * 1e3:.1f} mV common mode, decided {decided:+d}, expected {right:+d}")
         wrong += decided != right
         margins.append(margin)
-    return wrong, min(margins)
+        commons.append(common)
+    spread = max(commons) - min(commons)
+    if spread > CM_SPREAD:
+        raise SystemExit(f"kick: the residue common mode spans {spread * 1e3:.1f} mV over the cases, "
+                         f"more than {CM_SPREAD * 1e3:.0f} mV, so the CMFB has not settled")
+    return wrong, min(margins), spread
 
 
 def main(argv):
@@ -212,8 +246,10 @@ def main(argv):
 
     deck, found = case_deck(header, netlist, root, trim, upper, lower)
     text = simulate(folder, "cases", deck)
-    wrong, least = judge(text, found, high)
+    started(text)
+    wrong, least, spread = judge(text, found, high)
     print(f"least_margin_mv = {least * 1e3:.2f}")
+    print(f"cm_spread_mv = {spread * 1e3:.2f}")
     print(f"wrong_decisions = {wrong}")
 
 

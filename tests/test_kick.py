@@ -53,10 +53,12 @@ def test_expected_decisions():
     assert kick.expected("lower", -1) == -1 and kick.expected("lower", 1) == 0
 
 
-def log(found, residues, decisions):
+def log(found, residues, decisions, commons=None):
     lines = []
-    for index, (residue, decision) in enumerate(zip(residues, decisions), start=1):
+    commons = commons or [0.915] * len(residues)
+    for index, (residue, decision, common) in enumerate(zip(residues, decisions, commons), start=1):
         lines.append(f"case{index}_residue = {residue}")
+        lines.append(f"case{index}_cm = {common}")
         lines.append(f"case{index}_dp = {HIGH if decision > 0 else 0.0}")
         lines.append(f"case{index}_dn = {HIGH if decision < 0 else 0.0}")
     return "\n".join(lines) + "\n"
@@ -78,6 +80,36 @@ def test_least_margin_is_read_from_the_residues():
     residues[2] -= 0.004          # above the threshold, so 4 mV closer
     right = [kick.expected(name, side) for _, name, side, _ in found]
     assert kick.judge(log(found, residues, right), found, HIGH)[1] == pytest.approx(0.026)
+
+
+def test_common_mode_spread_is_read_from_the_cases():
+    found = kick.cases(0.2, -0.2)
+    residues = [target for _, _, _, target in found]
+    right = [kick.expected(name, side) for _, name, side, _ in found]
+    commons = [0.915, 0.918, 0.913, 0.916]
+    assert kick.judge(log(found, residues, right, commons), found, HIGH)[2] == pytest.approx(0.005)
+
+
+def test_unsettled_common_mode_fails():
+    found = kick.cases(0.2, -0.2)
+    residues = [target for _, _, _, target in found]
+    right = [kick.expected(name, side) for _, name, side, _ in found]
+    commons = [1.033, 0.948, 0.924, 0.917]
+    with pytest.raises(SystemExit):
+        kick.judge(log(found, residues, right, commons), found, HIGH)
+
+
+def test_deck_starts_the_cmfb_at_its_balance():
+    deck, found = kick.case_deck("header.spice", "cells.spice", "/root", 16, 0.2, -0.2)
+    assert f".ic v(xanalog.outp)=0.9 v(xanalog.outn)=0.9 v({kick.CMC_NODE})={{cmc_start}}" in deck
+    assert deck.index("alterparam cmc_start") < deck.index("\nrun\n")
+    assert deck.count("_cm find common") == len(found)
+
+
+def test_cmc_must_start_at_vbn():
+    assert kick.started("cmc_initial = 0.7869\nvbn_initial = 0.7869\n") == pytest.approx(0.7869)
+    with pytest.raises(SystemExit):
+        kick.started("cmc_initial = 0.8\nvbn_initial = 0.7869\n")
 
 
 def test_misplaced_residue_fails():

@@ -107,9 +107,9 @@ C {lab_pin.sym} 1370 1030 0 0 {name=lb15 lab=vssa}
 C {lab_pin.sym} 1370 1000 0 0 {name=lb16 lab=vssa}
 T {bleeder, a few uA} -40 1050 0 0 0.2 0.2 {}
 T {Each source node is bled to vssa while the tails are off, so that it can follow its gate
-down between decisions. A source left high by a large input in cycle 1 is the suspected cause
-of a decision held about 30 mV low at ff, 1.62 V (kick_decisions), which these bleeders have
-not removed. At 20 um they lost the operating point at ss.} 1900 950 0 0 0.2 0.2 {}
+down between decisions. At 20 um they lost the operating point at ss.} 1900 950 0 0 0.2 0.2 {}
+T {The trip rises with the signal common mode, by 51 mV at 133 mV above 0.9 V at ff, 1.62 V,
+so a threshold is judged only on a residue whose common mode has settled.} 1900 1150 0 0 0.2 0.2 {}
 T {LATCH} 0 1180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1380 0 0 {name=MPla L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 0 {name=l49 lab=vdda}

@@ -38,7 +38,7 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Shared tails and tail size.** One tail per pair reproduced the failure (30 to 88 mV). Tails of 0.5/1 um matched poorly (61 to 78 mV worst of 16 samples), and tails of 2/4 um corrected too little (35 to 37 mV at ss and ff_1v62). The tails are 1/2 um.
 - **Strobe edge.** The trips moved about 6 mV with the strobe's edge rate. The comparator buffers its strobe inside the cell.
 - **Simulator time step.** With the default trtol the latch resolved the wrong way at up to 100 mV of overdrive. comp_offset sets trtol=1.
-- **Decision held by the last input (open).** kick_decisions at ff, 1.62 V, 105 C decided 0 on a residue 30 mV above the upper comparator's own threshold (225.9 mV against 195.8 mV) after a first digit of +1, while the same residue after a first digit of -1 gave +1. The waveform of that case showed the residue recovered from p1d's kick to within 1 mV before the strobe, and the comparator's own kickback pulling its signal pair down by about 30 mV as it evaluated. We took the cause to be the input devices' source nodes, which float while the tails are off and keep the last large input, and gave each a bleeder to vssa. With 0.42/20 um bleeders the case decided +1 (no wrong decision at ff_1v62, static trip 183.25 mV against a 180 mV tap), but every bench that holds the comparator then lost its operating point at ss, -40 C (the clean-clone run of 42484d8: all eight adc_dc inputs, kick_decisions, clkgen_phases, clkgen_frame and the model at ss). At 0.42/8 um the operating point converges at every corner, but the wrong decision is back (kick_decisions at ff_1v62: residue 224.4 mV against 194.2 mV decided 0), so the 20 um result is not trusted as a fix, and the cause is not confirmed. kick_decisions stays on signoff/pending.
+- **Decision held by the last input.** kick_decisions at ff, 1.62 V, 105 C decided 0 on a residue 30 mV above the upper comparator's own threshold (224.4 mV against 194.2 mV) after a first digit of +1, while the same residue after a first digit of -1 gave +1. We first took the cause to be the input devices' source nodes, which float while the tails are off, and gave each a bleeder to vssa. At 0.42/20 um the miss went, but every bench that holds the comparator lost its operating point at ss, -40 C (the clean-clone run of 42484d8), and at 0.42/8 um the miss was back. The comparator's nodes 1 ns before the strobe then showed no memory of the previous decision: the reset was complete and the ladder taps had recovered. The residue's common mode differed instead, 1.032 V in the failing case against 0.924 V in the passing one, because the bench ran only 750 ns of tracking from an operating point that leaves the outputs near vdda, and the CMFB was still pulling them down. The trip rises with the signal common mode (194.25 mV at 0.90 V and 245.25 mV at 1.033 V at ff_1v62, from the static threshold deck), so deciding 0 there was right, and with the cases reordered the miss followed the first case and not the digit. The bench now starts the outputs at vcm and cmc at vbn, read from a first operating point, fails when cmc does not start there or when the common mode spreads over 10 mV across the cases, and counts no wrong decision at tt, ss, ff and ff_1v62 (`signoff sim signoff/adc10.toml kick_decisions`, common mode 902.6 to 918.5 mV). The 0.42/8 um bleeders stay, because without them the upper and lower thresholds split by 2.5 to 3 mV (+195.75 and -192.75 mV at ff_1v62).
 
 ## Settling bench
 
@@ -70,6 +70,10 @@ The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a 
 - **Sampled noise read 395 uV instead of about 60 uV.** The noise was read from the top plate to the input pin, so the pin's wideband noise was integrated. It is now read across the capacitors, top plate against the C1 and C2 bottom plates.
 - **Header rewrite for the trim at tt.** The pattern for the resistor and capacitor corner file also matched its `__lin` companion. The pattern is tighter, and each one must match exactly once.
 - **Trim slips that the trim absorbs.** A trim bit wired to the wrong number of units, or C2's copy wired at another code, moves C1/C2 by at most 0.8%, and the model's trim brings the peak DNL back within about 0.16 LSB, so neither can fail a DNL row. The planted array fault is a slip of the common-centroid pattern instead (B A B B for B A A B), which puts one C1 unit on C2 on each side.
+
+## Converter runs
+
+- **Converter runs over their CPU budget (open).** An adc_dc conversion took 430 CPU-seconds at tt under load (0.509 V, gear at reltol 1e-3 and a 1 ns step limit): 16810 time points, 4144 of them rejected, and 59090 Newton iterations, of which device loading took 60% and factoring 23%. The step limit was not the cause (2 ns: 409 s, 5 ns: 408 s), and trtol=7 gave exactly the same time points, because ngspice holds trtol at 1 while XSPICE devices are present. Trapezoidal steps took 352 s and reltol=2e-3 with gear 380 s, each with the same code and digits there, and both together 280 s. With a 5 ns step limit added as well (242 s) the same input kept its code but changed its second and third digits, because its first residue lies 18 mV from a threshold. Trapezoidal steps at reltol=2e-3 then gave the same codes and digits as the clean-clone run of 944dee4 at all eight inputs at tt and ff_1v62, but at ss the last digit changed at -0.2, 0.2 and 0.779 V and with it the code (384, 640 and 1011 in place of 383, 641 and 1010; `signoff sim signoff/adc10.toml adc_dc --corner ss`). Those inputs leave their last residue within a few mV of a threshold, so any change of integration moves them, and the settings are not used: the converter decks keep gear at reltol 1e-3.
 
 ## Logic
 
