@@ -25,6 +25,11 @@ def read(path):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
+def crossing(time_before, time_after, value_before, value_after, level):
+    """Time at which a straight line between two points passes the level."""
+    return time_before + (value_before - level) / (value_before - value_after) * (time_after - time_before)
+
+
 def settling(time, residue, phase, high):
     """(start, settle time) of the amplification window that the phase line marks."""
     on = phase > high / 2
@@ -32,11 +37,12 @@ def settling(time, residue, phase, high):
     if not len(rises):
         raise ValueError("the phase line never rises")
     start_index = rises[-1] + 1
+    start = crossing(time[start_index - 1], time[start_index], phase[start_index - 1], phase[start_index], high / 2)
     falls = np.flatnonzero(on[start_index:-1] & ~on[start_index + 1:])
     if not len(falls):
         raise ValueError("the phase line never falls after its last rise")
     end_index = start_index + falls[0]
-    start, end = time[start_index], time[end_index] - EDGE_GUARD
+    end = time[end_index] - EDGE_GUARD
     window = (time >= end - FINAL_WINDOW) & (time <= end)
     final = residue[window].mean()
     inside = (time >= start) & (time <= end)
@@ -44,8 +50,13 @@ def settling(time, residue, phase, high):
     wave = residue[inside]
     if abs(final - wave[0]) < MIN_STEP:
         raise ValueError(f"the residue moved only {abs(final - wave[0]):.3f} V, so no step was applied")
-    outside = np.flatnonzero(np.abs(wave - final) > BAND)
-    last = span[outside[-1] + 1] if outside[-1] + 1 < len(span) else span[-1]
+    error = np.abs(wave - final)
+    outside = np.flatnonzero(error > BAND)
+    index = outside[-1]
+    if index + 1 < len(span):
+        last = crossing(span[index], span[index + 1], error[index], error[index + 1], BAND)
+    else:
+        last = span[-1]
     return start, last - start
 
 

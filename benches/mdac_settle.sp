@@ -43,15 +43,25 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 {vdd}
 
-* OUTPUT FORCED to -0.8 V after sampling, released at the edge that starts cycle 2
-vforce force 0 pwl(0 0 3135n 0 3136n {vdd} 3250n {vdd} 3250.5n 0)
-vforceb forceb 0 pwl(0 {vdd} 3135n {vdd} 3136n 0 3250n 0 3250.5n {vdd})
+* OUTPUT FORCED to -0.8 V after sampling, let go as p2a rises
+* C2 sits on the output from the end of tracking, so the open-loop amplifier pulls the output
+* back within the few ns between the clock edge and p2a. The release is therefore taken from
+* p2a itself, through a gate that loads it with a few fF and lags it by a fraction of a ns.
+vwin win 0 pwl(0 0 3135n 0 3136n {vdd} 3400n {vdd} 3401n 0)
+xrin p2an p2a vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+xrip p2an p2a vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+xrnw forceb win rel vssd sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
+xrnp rel p2an vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
+xrpw forceb win vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4
+xrpp forceb p2an vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4
+xrfn force forceb vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
+xrfp force forceb vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4
 vlow low 0 0.5
 vhigh high 0 1.3
-xfnp outp force low vssa sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
-xfpp outp forceb low vdda sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8
-xfnn outn force high vssa sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
-xfpn outn forceb high vdda sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8
+xfnp outp force low vssa sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12
+xfpp outp forceb low vdda sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24
+xfnn outn force high vssa sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12
+xfpn outn forceb high vdda sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=24
 
 * DEVICE UNDER TEST with its loads
 xbias vdda vssa vbn vbcn vbp vbcp bias

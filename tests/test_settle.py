@@ -4,12 +4,13 @@ import pytest
 from adc10 import settle
 
 
-def step(tau, start=100e-9, end=500e-9, initial=-0.8, final=0.8, slew=None):
-    time = np.arange(0, 600e-9, 0.05e-9)
+def step(tau, start=100e-9, end=500e-9, initial=-0.8, final=0.8, slew=None, resolution=0.05e-9):
+    time = np.arange(0, 600e-9, resolution)
     wave = np.full_like(time, initial)
     after = time >= start
     wave[after] = final + (initial - final) * np.exp(-(time[after] - start) / tau)
-    phase = np.where((time >= start) & (time < end), 1.8, 0.0)
+    rise = np.clip((time - start) / 2e-9 + 0.5, 0, 1)
+    phase = np.where(time < end, 1.8 * rise, 0.0)
     return time, wave, phase
 
 
@@ -19,6 +20,12 @@ def test_single_pole_settling_time():
     start, measured = settle.settling(*step(tau), 1.8)
     assert start == pytest.approx(100e-9, abs=0.1e-9)
     assert measured == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_coarse_points_read_as_fine_ones():
+    _, fine = settle.settling(*step(8e-9), 1.8)
+    _, coarse = settle.settling(*step(8e-9, resolution=1.1e-9), 1.8)
+    assert coarse == pytest.approx(fine, abs=0.1e-9)
 
 
 def test_twice_the_time_constant_reads_twice_the_time():

@@ -18,7 +18,7 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Strobe inside the hold-phase kick.** The strobe followed p1d by 0.2 to 0.7 ns, so the comparators decided while p1d pulled the residue towards D·Vref (0.25 V at tt in a copy of mdac_settle with the real sub-ADC). A 14 um resistor into a 5 um MIM square gave only a few ns. The delay is now 100 um of res_high_po into an 18 um square, about 50 ns at tt, and a pull-up restores its node in every high half, because otherwise the node starts each low half short of the rail and the delay shrinks from cycle to cycle. ld ends the strobe with the hold phase (clkgen_phases at tt: 49.5 ns after p1d, 71.2 ns before it opens).
 - **Tracking decode glitch.** The NANDs that end tracking took first and the delayed clock ckbd. first rose at the cycle 1 edge while ckbd still stood high from the previous low half, so ptd and ptdb fell for 0.9 ns during tracking. They now take firstd, whose RC is longer than that of ckbd (make clkgen-frame at tt: no glitch on ptd).
 - **C2's bottom plate opened in every non-overlap gap.** pcv, which holds C2's bottom plate on the output in both conversion phases, was the OR of the delayed amplification phase and the delayed hold phase, so it fell in each gap between them: 17 dips on pcv and on pcvb over a frame at tt (clkgen_frame on the revision before the fix, 34 glitches). The charge on the summing node was kept, because the top plates had opened first, but a switch line must not move between phases. pcv is now the NOR of the two tracking lines (tra, trd), so it closes once after the bottom-plate sampling edge and opens before tracking starts again, and the same bench counts no glitch on any line. The NOR's series PMOS are 4 um, because it now drives the pcvb driver directly.
-- **Settling bench lost its step (open).** mdac_settle forces the output to -0.8 V after sampling and releases it at the edge that starts cycle 2. Since pcv became the NOR of the tracking lines, C2's bottom plate is on the output during that force, and at ff and ff_1v62 the residue then moves only 0.418 and 0.469 V, so the settling script finds no full-scale step (clean-clone runs of 42484d8 and 944dee4; tt and ss still read 35.85 and 58.73 ns). The bench's start has to be set again with the new phase timing.
+- **Settling bench lost its step.** mdac_settle forced the output to -0.8 V after sampling and released it at a fixed time, 5 ns before p2a rose. Since pcv became the NOR of the tracking lines, C2's bottom plate is on the output from the end of tracking, so the open-loop amplifier pulled the output back in that gap. At ff and ff_1v62 the residue then moved only 0.418 and 0.469 V and the settling script found no full-scale step (clean-clone runs of 42484d8 and 944dee4), and at tt the output had already gone from -0.756 V to +0.20 V before p2a rose, so the 35.85 ns recorded there came from a step of about 0.6 V. The force is now released by p2a itself, through a small gate of kit devices that lags it by a fraction of a ns, and its switches are three times wider. The output then holds -0.728 to -0.793 V until p2a rises, and the bench reads 24.67 (tt), 64.99 (ss), 24.96 (ff) and 31.15 ns (ff_1v62) (`signoff sim signoff/adc10.toml mdac_settle`). The settling script now interpolates the start and the last exit from the band between time points.
 - **Glitch bench too slow for CI.** clkgen_frame with a 0.1 ns step limit took 8 CPU-minutes a corner. With 0.5 ns it takes about 3, and on the revision before the pcv fix it counts the same 17 dips on pcv and on pcvb as the finer run did, so the coarser step still resolves them.
 
 ## Amplifier and common-mode feedback
