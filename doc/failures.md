@@ -19,7 +19,9 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 - **Tracking decode glitch.** The NANDs that end tracking took first and the delayed clock ckbd. first rose at the cycle 1 edge while ckbd still stood high from the previous low half, so ptd and ptdb fell for 0.9 ns during tracking. They now take firstd, whose RC is longer than that of ckbd (make clkgen-frame at tt: no glitch on ptd).
 - **C2's bottom plate opened in every non-overlap gap.** pcv, which holds C2's bottom plate on the output in both conversion phases, was the OR of the delayed amplification phase and the delayed hold phase, so it fell in each gap between them: 17 dips on pcv and on pcvb over a frame at tt (clkgen_frame on the revision before the fix, 34 glitches). The charge on the summing node was kept, because the top plates had opened first, but a switch line must not move between phases. pcv is now the NOR of the two tracking lines (tra, trd), so it closes once after the bottom-plate sampling edge and opens before tracking starts again, and the same bench counts no glitch on any line. The NOR's series PMOS are 4 um, because it now drives the pcvb driver directly.
 - **Settling bench lost its step.** mdac_settle forced the output to -0.8 V after sampling and released it at a fixed time, 5 ns before p2a rose. Since pcv became the NOR of the tracking lines, C2's bottom plate is on the output from the end of tracking, so the open-loop amplifier pulled the output back in that gap. At ff and ff_1v62 the residue then moved only 0.418 and 0.469 V and the settling script found no full-scale step (clean-clone runs of 42484d8 and 944dee4), and at tt the output had already gone from -0.756 V to +0.20 V before p2a rose, so the 35.85 ns recorded there came from a step of about 0.6 V. The force is now released by p2a itself, through a small gate of kit devices that lags it by a fraction of a ns, and its switches are three times wider. The output then holds -0.728 to -0.793 V until p2a rises, and the bench reads 24.67 (tt), 64.99 (ss), 24.96 (ff) and 31.15 ns (ff_1v62) (`signoff sim signoff/adc10.toml mdac_settle`). The settling script now interpolates the start and the last exit from the band between time points.
+- **Settling figure depends on the time step (open).** The residue overshoots its final value by about 1 mV against the 0.78 mV band, and with other step settings that overshoot came out between 0.61 and 2.74 mV, so the figure moved between the first entry into the band (about 20 ns) and the exit after the overshoot (25 to 27 ns at tt, ff). reltol 1e-4 gave 26.75 ns at tt against 24.67 ns, so the bench's 0.2 ns steps read to about ±3 ns. A 5 ns step limit (121 CPU-seconds in place of 330) is therefore not used. The twelve warm-up cycles cannot be cut either, because the output common mode is still 1.25 V after four of them at ff (0.914 V after twelve).
 - **Glitch bench too slow for CI.** clkgen_frame with a 0.1 ns step limit took 8 CPU-minutes a corner. With 0.5 ns it takes about 3, and on the revision before the pcv fix it counts the same 17 dips on pcv and on pcvb as the finer run did, so the coarser step still resolves them.
+- **Phase benches over their CPU budget (open).** clkgen_phases takes its 0.02 ns output step as its step limit, about 320 CPU-seconds a corner. With a 1 ns limit it took 41 s, but the least gap moved from 2.619 to 2.579 ns at tt and the largest from 4.022 to 3.735 ns at ss, and with trtol=1 added (64 to 68 s) the figures still moved by up to 0.06 ns, where the least gap at ff (2.097 ns) stands 0.1 ns from its 2 ns limit. clkgen_frame with a 2 ns limit still counted no glitch at tt and ss, but moved phase edges by up to 0.64 ns against races of about 1 ns. Neither is used.
 
 ## Amplifier and common-mode feedback
 
