@@ -177,8 +177,9 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
      - strobe_after_hold, strobe_after_amplify and strobe_lead in clkgen_phases at every corner, and
        kick_decisions (wrong decisions at most 0) at every corner: residues 30 mV either side of the upper
        comparator's own threshold, after a first digit of each sign, with the real clock
-       generator, array, amplifier and sub-ADC. At ff_1v62 it counts one wrong decision, from the
-       comparator's memory of its last input and not from p1d (listed).
+       generator, array, amplifier and sub-ADC, started with the CMFB settled. It counts no wrong
+       decision at any corner in ``signoff sim``; the earlier miss at ff_1v62 came from the bench's
+       first case, judged while the residue's common mode still stood 133 mV above vcm.
    * - L2
      - The tracking decode took first and the delayed clock ckbd into one NAND. first rose at the
        cycle 1 edge while ckbd still stood high, so ptd and ptdb glitched for 0.9 ns during tracking.

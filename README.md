@@ -28,75 +28,65 @@ the ten digits into the 10-bit code.
 
 The bias, the amplifier (ota), the common-mode feedback (cmfb) and the capacitor array (mdac_array)
 are drawn, and every row of signoff/adc10.toml simulates their extracted netlists. The clock
-generator, the comparators and the sub-ADC front end are not drawn, so signoff labels the rows whose
-benches hold them as met on the schematic. The extracted column comes from the whole runs `signoff
-run` of signoff/adc10.toml, signoff/mdac.toml and signoff/core.toml in a clean-clone `.ci/run` of
-revision 53c51da (58.5 minutes, exit 0), whose circuits, logic and CI benches are those of this
-revision. The schematic column comes from `signoff sim signoff/adc10.toml BENCH --corner C
---schematic` of the same circuits at the four corners. Each figure is the worst over the four
-corners, with its corner. The clock generator and comparator changed after that run, so the rows of
-clkgen, comp and the converter are given again below from later runs.
+generator, the comparators and the sub-ADC front end are not drawn yet, so their rows run on the
+schematic. The figures below are the worst over the four corners (tt, ss, ff, ff_1v62) from the
+whole `signoff run` of each configuration in the clean-clone `.ci/run` of revision 5819b74 (67.1
+minutes, 506 CPU-minutes, exit 0), which ended SIGNOFF PASS for signoff/adc10.toml,
+signoff/mdac.toml and signoff/core.toml. The datasheet (doc/datasheet.md, Electrical
+characteristics) gives min, typ and max of every row from the same run.
 
-| Row | Limit | Schematic, worst | Extracted, worst | Bench |
-|---|---|---|---|---|
-| amp_gain, least local gain over ±0.8 V out | ≥ 72 dB | 90.48 (ff_1v62) | 90.28 (ff_1v62) | ota_dc |
-| amp_pm_dm, amplification phase | ≥ 55° | 93.01 (ff) | 89.21 (ff) | ota_stb |
-| amp_pm_cm, amplification phase | ≥ 45° | 71.51 (ff) | 68.09 (ff) | ota_stb |
-| amp_pm_hold, least of both in hold | ≥ 45° | 72.96 (ff) | 68.45 (ff) | ota_stb |
-| residue_settle, 1.6 V step to 0.78 mV | ≤ 100 ns | 71.56 (ss) | 72.72 (ss) | mdac_settle |
-| core_settle (signoff/mdac.toml), core and bias alone | ≤ 100 ns | | 72.49 (ss) | benches/core_settle.sp |
-| placed_settle (signoff/core.toml), placed core | ≤ 100 ns | | 71.30 (ss) | benches/core_settle.sp |
-| bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0.135 (ss) | 0.200 (ss) | bias_startup |
-| comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 16.25 (sample 4) | not drawn | comp_offset |
-| comp_threshold_corners (project row), 16 samples at ss, ff, ff_1v62 | ≤ 100 mV | 29.25 (ss, sample 4) | not drawn | comp_offset |
-| dc_error, eight inputs, trim code 17 | ≤ 2 LSB | not run | 2.0 (ff_1v62, 0.2 V) | adc_dc |
-| main_typical, logic as kit-cell transistors | ≤ 2 LSB | not run | 0 (tt) | adc_tt |
-| power, all pins, logic as transistors | ≤ 1.5 mW | not run | 0.977 (tt) | adc_tt |
-| phase_gap (project row), least non-overlap | ≥ 2 ns | 2.04 (ff) | not drawn | clkgen_phases |
-| phase_gap_max (project row), largest non-overlap | ≤ 5 ns | 3.76 (ss) | not drawn | clkgen_phases |
-| phase_lead (project row), top plate before bottom plate | ≥ 0.1 ns | 1.22 (ff) | not drawn | clkgen_phases |
-| strobe_after_hold (project row), latch evaluating after p1d closes | ≥ 25 ns | 36.24 (ff_1v62) | not drawn | clkgen_phases |
-| strobe_after_amplify (project row), latch evaluating after amplification ends | ≥ 25 ns | 41.30 (ff_1v62) | not drawn | clkgen_phases |
-| strobe_lead (project row), latch evaluating before p1d opens | ≥ 30 ns | 52.44 (ss) | not drawn | clkgen_phases |
-| trim_monotonic (project row), least trim step | ≥ 0 % | 0.0417 (ff) | 0.0306 (ff_1v62) | trim_steps |
-| switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.84 (ss) | 8.69 (ss) | switch_pole |
-| hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 4.99 (ss) | 5.58 (ss) | switch_pole_hold |
-| logic_bench and logic_reset | 0 | 0 and 0 (RTL, no corners) | | logic_sim |
+| Row | Limit | Worst | At | Source | Bench |
+|---|---|---|---|---|---|
+| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 0 (codes 128, 544, 928) | tt | extracted core | adc_tt |
+| power, all pins, logic as transistors | ≤ 1.5 mW | 1.019 | tt | extracted core | adc_tt |
+| amp_gain, least local gain over ±0.8 V out | ≥ 72 dB | 90.28 | ff_1v62 | extracted | ota_dc |
+| amp_pm_dm, amplification phase | ≥ 55° | 89.19 | ff | extracted | ota_stb |
+| amp_pm_cm, amplification phase | ≥ 45° | 68.08 | ff | extracted | ota_stb |
+| amp_pm_hold, least of both in hold | ≥ 45° | 68.44 | ff | extracted | ota_stb |
+| residue_settle, 1.6 V step to 0.78 mV, real clock generator | ≤ 100 ns | 64.98 | ss | extracted core | mdac_settle |
+| core_settle (signoff/mdac.toml) | ≤ 100 ns | 72.4 | ss | extracted | core settle bench |
+| placed_settle (signoff/core.toml) | ≤ 100 ns | 71.11 | ss | extracted | core settle bench |
+| bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0.2005 | ss | extracted | bias_startup |
+| comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 13.25 | sample 14 | schematic | comp_offset |
+| comp_threshold_corners (project row), 16 samples at ss, ff, ff_1v62 | ≤ 100 mV | 28.25 | ss, sample 16 | schematic | comp_offset |
+| dc_error, eight inputs, trim code 17 | ≤ 2 LSB | 1.24 | ff, 0.509 V | extracted core | adc_dc |
+| model_agreement, eight inputs | ≤ 1 LSB | 1 | several | model and extracted core | adc_dc |
+| dnl_trimmed, five samples | ≤ 0.5 LSB | 0.0469 | ff_1v62, sample 2 | model | model |
+| dnl_untrimmed (stretch), five samples | ≤ 1 LSB | 0.1641 | ff_1v62, sample 3 | model | model |
+| sndr (stretch), five samples | ≥ 60 dB | 60.57 | ff_1v62, sample 1 | model | model |
+| dnl_trimmed_typical (project row), nominal | ≤ 0.5 LSB | 0.0156 | tt | model | model |
+| logic_bench and logic_reset | 0 | 0 and 0 | no corners | RTL in Icarus | logic_sim |
+| logic_setup, logic_hold, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 44.64 ns, 0.28 ns, 0 | slow and fast Liberty | routed logic | logic_flow |
+| phase_gap (project row), least non-overlap | ≥ 2 ns | 2.097 | ff | schematic | clkgen_phases |
+| phase_gap_max (project row), largest non-overlap | ≤ 5 ns | 4.022 | ss | schematic | clkgen_phases |
+| phase_lead (project row), top plate before bottom plate | ≥ 0.1 ns | 1.119 | ff | schematic | clkgen_phases |
+| strobe_after_hold (project row) | ≥ 25 ns | 36.26 | ff_1v62 | schematic | clkgen_phases |
+| strobe_after_amplify (project row) | ≥ 25 ns | 41.3 | ff_1v62 | schematic | clkgen_phases |
+| strobe_lead (project row) | ≥ 30 ns | 52.42 | ss | schematic | clkgen_phases |
+| kick_decisions (project row) | 0 | 0 | every corner | schematic, extracted core | kick_decisions |
+| phase_glitches (project row) | 0 | 0 | every corner | schematic | clkgen_frame |
+| trim_monotonic (project row), least trim step | ≥ 0 % | 0.0306 | ff_1v62 | extracted | trim_steps |
+| switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.69 | ss | extracted | switch_pole |
+| hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 5.578 | ss | extracted | switch_pole_hold |
 
-Rows added or rerun since, from the clean-clone `.ci/run` of 42484d8, stopped after
-signoff/adc10.toml because its comparator lost the operating point at ss (tt, ff and ff_1v62 read
-here), from the adc_dc runs of the clean-clone `.ci/run` of 944dee4 (the comparator that followed,
-with 0.42/8 um bleeders, all four corners), and from `signoff sim` of that comparator:
-
-| Row | Limit | Worst | Run | Bench |
-|---|---|---|---|---|
-| dc_error, eight inputs, trim code 17 | ≤ 2 LSB | 1.24 (ff, 0.509 V); 1.00 at ±0.2 V at ss and ff_1v62 | 944dee4 | adc_dc |
-| model_agreement, eight inputs | ≤ 1 LSB | 1 (every corner) | 944dee4 | adc_dc |
-| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 0 (codes 128, 544, 928) | 42484d8 | adc_tt |
-| power, all pins, logic as transistors | ≤ 1.5 mW | 1.019 | 944dee4 | adc_tt |
-| dnl_trimmed, five samples | ≤ 0.5 LSB | 0.047 (ff_1v62) | 42484d8 | model |
-| dnl_trimmed_typical (project row), nominal | ≤ 0.5 LSB | 0.0156 (tt) | 42484d8 | model |
-| sndr (stretch), five samples | ≥ 60 dB | 60.59 (ff_1v62) | 42484d8 | model |
-| phase_glitches (project row) | 0 | 0 (tt, ff, ff_1v62; ss in `signoff sim`) | 42484d8 | clkgen_frame |
-| strobe_after_hold (project row) | ≥ 25 ns | 36.26 (ff_1v62) | 42484d8 | clkgen_phases |
-| strobe_lead (project row) | ≥ 30 ns | 71.21 (tt) | 42484d8 | clkgen_phases |
-| phase_gap (project row) | ≥ 2 ns | 2.10 (ff) | 42484d8 | clkgen_phases |
-| residue_settle, 1.6 V step with the real clock generator | ≤ 100 ns | 58.73 (ss); no step applied at ff and ff_1v62 (listed) | 944dee4 | mdac_settle |
-| kick_decisions (project row) | 0 | 1 at ff_1v62 (`signoff sim`, 8 um bleeders); 0 at ss | signoff sim | kick_decisions |
-| logic_setup, logic_hold, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 44.64 ns, 0.28 ns, 0 | 42484d8 | logic_flow |
+The planted faults were caught in the same run: the bias start-up slip (bias_startup), the logic's
+chain restart (logic_bench), the array's centroid slip (dnl_trimmed_typical) and the missing tail
+via in the amplifier's layout (LVS of signoff/mdac.toml).
 
 The rows of the undrawn blocks (comparators, clock generator) run on their schematics. The
 comparator strobe comes late in the hold phase, once the hold loop has recovered from C1 and C2
 closing onto the output. kick_decisions places residues 30 mV either side of the upper
-comparator's own threshold after a first digit of either sign. At ff, 1.62 V the comparator decides
-0 on the residue above its threshold after a first digit of +1, so it remembers its last input
-there. Bleeders on the input devices' source nodes, which float while the tails are off, have not
-removed it, and the row stands on signoff/pending (doc/failures.md, Sub-ADC). The
+comparator's own threshold after a first digit of either sign, with the CMFB started settled,
+because the comparator's trip rises with the residue's common mode (doc/failures.md, Sub-ADC). The
 tracking decode no longer glitches, and C2's bottom-plate line pcv, which used to open in every
 non-overlap gap, is now the NOR of the two tracking lines, so clkgen_frame counts no glitch on any
-phase line over reset, a frame and the next first edge. The first frame after reset is valid:
-reset holds the sequencer in tracking while the clock generator keeps clocking the CMFB, so rst_n
-must be held low with clk running for at least 1 us.
+phase line over reset, a frame and the next first edge. mdac_settle releases its force on the
+output with p2a itself, so the residue takes a full-scale step at every corner. The first frame
+after reset is valid: reset holds the sequencer in tracking while the clock generator keeps
+clocking the CMFB, so rst_n must be held low with clk running for at least 1 us. With cmc started
+at either rail, `signoff sim signoff/adc10.toml adc_dc --at vin=0.2 --at cmc_start=0,1.62` brought
+cmc within 10 mV of its sampled level in 0.38 us at ff_1v62 and in 0.39 and 0.63 us at ss, and read
+codes 641 and 640 for 0.2 V, which lies on the first comparator's threshold.
 
 The model (adc10/model.py) takes C1/C2 at every trim code, the amplifier's static transfer, both
 comparator thresholds and noise from block runs at the bench's own corner and mismatch sample,
@@ -183,19 +173,19 @@ other runs loaded it, unless the row says otherwise:
 | Bench | CPU time | Budget |
 |---|---|---|
 | bias_startup | 6 s | 1 min |
-| clkgen_phases | 289 s (with the sub-ADC as load) | 1 min (missed) |
-| clkgen_frame | 183 s | 1 min (missed) |
-| kick_decisions | 6.2 to 7.0 min at ss and ff_1v62 (threshold search and four cases) | 1 min (missed) |
-| ota_dc | 159 s | 1 min (missed) |
+| clkgen_phases | 305 to 337 s over the four corners (with the sub-ADC as load) | 1 min (missed) |
+| clkgen_frame | 214 to 250 s over the four corners | 1 min (missed) |
+| kick_decisions | 231 to 299 s over the four corners (threshold search and four cases) | 1 min (missed) |
+| ota_dc | 142 s | 1 min (missed) |
 | ota_stb | 24 s | 1 min |
 | switch_pole | 16 s | 1 min |
 | switch_pole_hold | 26 s | 1 min |
-| mdac_settle | 294 s | 1 min (missed) |
+| mdac_settle | 326 to 335 s over the four corners | 1 min (missed) |
 | mdac_settle of signoff/mdac.toml and signoff/core.toml | 129 s and 135 s | 1 min (missed) |
 | comp_offset | 23 s nominal at ff_1v62, about 20 s a mismatch sample | 15 s a sample (missed) |
-| trim_steps | 115 s (32 codes) | 1 min (missed) |
-| model | 50 s nominal and 57 s a sample at tt, 97 to 103 s a sample at ss and ff_1v62 | 1 min a sample (missed at ss and ff_1v62) |
-| adc_dc | 489 to 523 s an input, of which about 33 s are the model's block runs in a thread beside the converter | 2 min an input (missed) |
+| trim_steps | 132 s (32 codes) | 1 min (missed) |
+| model | 23 s a sample at tt, 38 to 40 s at ss and ff_1v62 (ngspice time of its decks) | 1 min a sample |
+| adc_dc | 430 s for the conversion at tt and 0.509 V, and about 25 s for the model's block runs in a thread beside it | 2 min an input (missed) |
 | adc_tt | three runs of one input each, in parallel, about 31 min each (whole run of 53c51da) | 12 min (missed) |
 | logic_sim | 21 s | 1 min |
 | logic_flow | 193 s (one thread, mostly the router's pin access) | none set |
@@ -208,3 +198,9 @@ ota-dc-clocked` about 20 CPU-seconds a corner and `make crossings` 8 CPU-minutes
 time). The converter runs are slow because every clock edge moves the clock generator, the
 comparators and the logic. With the default solver an adc_dc run took 6.2 CPU-minutes at tt on the
 idle machine, and more than 12.4 with KLU, which is therefore not used.
+
+The whole of CI, a clean-clone `.ci/run` of revision 5819b74 with an empty HOME, took 67.1 minutes
+on 8 cores and 506 CPU-minutes of user time (from `/usr/bin/time`), of which the spec checks of
+signoff/adc10.toml took 3695 s of wall time. That is over the aims of 30 minutes and 150
+CPU-minutes, and on a 2-core machine it would overrun the 120-minute limit, so ci_time stands on
+signoff/pending with each attempt (doc/failures.md, Converter runs).
