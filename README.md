@@ -201,6 +201,6 @@ idle machine, and more than 12.4 with KLU, which is therefore not used.
 
 The whole of CI, a clean-clone `.ci/run` of revision 5819b74 with an empty HOME, took 67.1 minutes
 on 8 cores and 506 CPU-minutes of user time (from `/usr/bin/time`), of which the spec checks of
-signoff/adc10.toml took 3695 s of wall time. That is over the aims of 30 minutes and 150
+signoff/adc10.toml took 3695 s of wall time. The clean-clone `.ci/run` of 076242e, whose changes after 5819b74 are documents alone, took 59.0 minutes and 442 CPU-minutes, again with all three configurations at SIGNOFF PASS. That is over the aims of 30 minutes and 150
 CPU-minutes, and on a 2-core machine it would overrun the 120-minute limit, so ci_time stands on
 signoff/pending with each attempt (doc/failures.md, Converter runs).
