@@ -92,19 +92,9 @@ def power_window(inputs, logic):
     return frame_start(2) - 5 * PERIOD, frame_start(2) + 11 * PERIOD
 
 
-def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_start=None):
-    window = power_window(inputs, logic)
-    # valid rises at the edge that starts cycle 12 and dout is read 100 ns later
-    stop = max(frame_start(len(inputs)) + 11 * PERIOD + 200e-9, window[1] + 50e-9)
-    lines = [
-        f"* whole converter, {logic} logic, inputs {' '.join(map(str, inputs))}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{root}/spice/adc10.spice"',
-    ]
-    if logic == "cosim":
-        lines.append(f'.include "{wrapper}"')
-    lines += [
+def sources(differential):
+    """Supplies, the input through 1 kOhm a side, the references and the clock, as the macro's benches drive them."""
+    return [
         "",
         "* SUPPLIES",
         "vdda vdda 0 {vdd}",
@@ -113,7 +103,7 @@ def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_sta
         "vssd vssd 0 0",
         "",
         "* INPUT, 1 kOhm a side",
-        f"vdiff diff 0 pwl({input_source(inputs)})",
+        f"vdiff diff 0 pwl({differential})",
         "bsp sp 0 v='0.9 + v(diff)/2'",
         "bsn sn 0 v='0.9 - v(diff)/2'",
         "rsp sp vinp 1k",
@@ -127,9 +117,27 @@ def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_sta
         "vcmsrc cm 0 0.9",
         "rcm cm vcm 200",
         "",
-        "* CLOCK AND RESET, 50 Ohm and 2 ns edges",
+        "* CLOCK, 50 Ohm and 2 ns edges",
         f"vclk ck 0 pulse(0 {{vdd}} 0 2n 2n {PERIOD / 2 - 2e-9:.6g} {PERIOD:.6g})",
         "rclk ck clk 50",
+    ]
+
+
+def deck(root, header, netlist, inputs, logic, trim, high, wrapper=None, cmc_start=None):
+    window = power_window(inputs, logic)
+    # valid rises at the edge that starts cycle 12 and dout is read 100 ns later
+    stop = max(frame_start(len(inputs)) + 11 * PERIOD + 200e-9, window[1] + 50e-9)
+    lines = [
+        f"* whole converter, {logic} logic, inputs {' '.join(map(str, inputs))}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/spice/adc10.spice"',
+    ]
+    if logic == "cosim":
+        lines.append(f'.include "{wrapper}"')
+    lines += sources(input_source(inputs)) + [
+        "",
+        "* RESET, 50 Ohm",
         f"vrst rs 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 2e-9:.6g} {{vdd}})",
         "rrst rs rst_n 50",
         "",

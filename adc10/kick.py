@@ -8,7 +8,7 @@ from pathlib import Path
 from adc10 import blocks, codes, convert, oplog
 from adc10.convert import value
 
-PERIOD = 250e-9
+PERIOD = convert.PERIOD
 MARGIN = 0.030                 # V from the threshold, either side
 MARGIN_TOLERANCE = 0.010       # V; a residue placed further off than this voids the run
 CM_SPREAD = 0.010              # V; residue common mode across the cases
@@ -115,27 +115,7 @@ def case_deck(header, netlist, root, trim, upper, lower):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{root}/spice/adc10.spice"',
-        "",
-        "vdda vdda 0 {vdd}",
-        "vssa vssa 0 0",
-        "vddd vddd 0 {vdd}",
-        "vssd vssd 0 0",
-        "",
-        f"vdiff diff 0 pwl({source})",
-        "bsp sp 0 v='0.9 + v(diff)/2'",
-        "bsn sn 0 v='0.9 - v(diff)/2'",
-        "rsp sp vinp 1k",
-        "rsn sn vinn 1k",
-        "vrp rp 0 1.3",
-        "rrp rp vrefp 200",
-        "vrn rn 0 0.5",
-        "rrn rn vrefn 200",
-        "vcmsrc cm 0 0.9",
-        "rcm cm vcm 200",
-        "",
-        f"vclk ck 0 pulse(0 {{vdd}} 0 2n 2n {PERIOD / 2 - 2e-9:.6g} {PERIOD:.6g})",
-        "rclk ck clk 50",
-    ]
+    ] + convert.sources(source)
     for bit in range(5):
         lines.append(f"vtrim{bit} trim{bit} 0 " + ("{vdd}" if trim >> bit & 1 else "0"))
     lines.append("")
