@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 BAND = 0.78e-3        # half an LSB, V
-MIN_STEP = 0.5        # a smaller step means the bench did not apply one
+MIN_STEP = 1.4        # V; the benches step 1.5 to 1.6 V, so less means the force let go early
 FINAL_WINDOW = 10e-9
 EDGE_GUARD = 1e-9     # the opening switch disturbs the residue before the phase line crosses mid-rail
 

@@ -53,6 +53,12 @@ def test_no_step_fails():
         settle.settling(time, wave, phase, 1.8)
 
 
+def test_step_lost_before_amplification_fails():
+    time, wave, phase = step(8e-9, initial=-0.25)
+    with pytest.raises(ValueError):
+        settle.settling(time, wave, phase, 1.8)
+
+
 def test_phase_that_never_rises_fails():
     time, wave, _ = step(8e-9)
     with pytest.raises(ValueError):

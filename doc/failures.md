@@ -45,6 +45,7 @@ Each entry gives what failed, the cause and the fix. Figures name the bench and 
 ## Settling bench
 
 - **Settling time read as the whole window.** The residue starts to move as p2a's gate falls, before the phase line crosses mid-rail, so the last samples of the window left the 0.78 mV band. The settling script now ends the window 1 ns before the phase line falls.
+- **Core settling bench released its force early.** The core settling bench of signoff/mdac.toml and signoff/core.toml drove its ideal phases with the pcv timing from before pcv became the NOR of the tracking lines, and released its force on the output at a fixed time, 5 ns before p2a rose. In that gap the open-loop amplifier pulled the output from -0.80 V to -0.22 to -0.32 V, so the residue stepped by 1.0 to 1.1 V in place of 1.6 V, and the 72.40 ns (signoff/mdac.toml) and 71.11 ns (signoff/core.toml) at ss came from that smaller step (clean-clone run of 076242e). The phases are now read again from a copy of mdac_settle at tt with the phase lines saved, in which pcv closes once after sampling and ptd no longer dips, and the force is released by p2a through the same gate of kit devices as in mdac_settle. The output then holds -0.73 to -0.79 V until p2a rises and steps by 1.51 to 1.57 V. The bench reads 26.04 (tt), 64.86 (ss), 24.85 (ff) and 31.25 ns (ff_1v62) on signoff/mdac.toml, and 30.29, 64.27, 25.42 and 32.05 ns on signoff/core.toml (`signoff sim` of mdac_settle at each corner). The placed core overshoots by 6.8 mV at tt against 1.7 mV with the leaves extracted one by one, so it leaves the band later there.
 
 ## Switch pole bench
 
