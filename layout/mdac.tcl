@@ -40,7 +40,7 @@ proc pad_pin {name layer x y} {
 # PLACEMENT
 # The amplifier's lowest shapes sit 1.3 um above the array's n-well. The CMFB is mirrored so that its
 # outp half faces the amplifier.
-set ota_y 101.6
+set ota_y 102.2
 set cmfb_x -63.65
 set cmfb_y [expr {$ota_y + 24.0}]
 box values 0 0 0 0
@@ -59,11 +59,11 @@ proc cm {x y} {
 }
 
 # ARRAY LEVELS
-set vdda_y 96.0
-set vssa_y 66.1
+set vdda_y 96.6
+set vssa_y 66.7
 set vcm_y 55.0
-set sum_y 62.8
-set out_y 63.4
+set sum_y 63.4
+set out_y 64.0
 
 # VSSA
 # The amplifier's rail drops on the axis to the array's substrate strip, between the summing nodes.
@@ -161,22 +161,22 @@ hwire m2 $edge_x $xc $y 0.3
 # PORTS
 # Every port is labelled on the leaf pin that carries it.
 set array_pins {
-    vdda m1 0.0 96.0  vssa m1 0.0 66.1
-    vinp m2 -57.68 64.0  vinn m2 45.3 64.0  vrefp m2 -53.62 64.6  vrefn m2 -55.88 65.2
-    vcm m2 -93.4 55.0  outp m2 -71.6 63.4  outn m2 49.16 63.4
+    vdda m1 0.0 96.6  vssa m1 0.0 66.7
+    vinp m2 -57.68 64.6  vinn m2 45.3 64.6  vrefp m2 -53.62 65.2  vrefn m2 -55.88 65.8
+    vcm m2 -93.4 55.0  outp m2 -71.6 64.0  outn m2 49.16 64.0
 }
 set amp_pins {vbn -2.775 vbcn 1.775 vbp 30.02 vbcp 28.52}
 set trim_pins {
-    trim0 -22.57 83.25  trim1 -27.69 84.45  trim2 -32.41 85.65  trim3 -37.13 86.85
-    trim4 -41.85 88.05
+    trim0 -22.57 83.85  trim1 -27.69 85.05  trim2 -32.41 86.25  trim3 -37.13 87.45
+    trim4 -41.85 88.65
 }
 set cmfb_pins {c1 -1.1 c1b 6.3 c2 -1.7 c2b 6.9}
 set phase_pins {
-    p1a -9.21 72.45  p1ab -9.91 73.05  p2a -77.99 73.65  p2ab -78.69 74.25
-    p1d -83.77 76.05  p1db -84.47 76.65  ptd -80.55 74.85  ptdb -81.25 75.45
-    pta -17.15 82.05  ptab -17.85 82.65  pcv -72.65 77.25  pcvb -73.35 77.85
-    dacp 56.68 80.85  dacpb -54.49 81.45  dacn -56.28 79.65  dacnb 54.41 80.25
-    dacz -51.19 78.45  daczb -52.15 79.05
+    p1a -9.21 73.05  p1ab -9.91 73.65  p2a -77.99 74.25  p2ab -78.69 74.85
+    p1d -83.77 76.65  p1db -84.47 77.25  ptd -80.55 75.45  ptdb -81.25 76.05
+    pta -17.15 82.65  ptab -17.85 83.25  pcv -72.65 77.85  pcvb -73.35 78.45
+    dacp 56.68 81.45  dacpb -54.49 82.05  dacn -56.28 80.25  dacnb 54.41 80.85
+    dacz -51.19 79.05  daczb -52.15 79.65
 }
 foreach {name layer x y} $array_pins {pad_pin $name $layer $x $y}
 foreach {name y} $amp_pins {

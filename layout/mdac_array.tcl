@@ -70,8 +70,10 @@ vwire m1 $ring_x $ring_lo $ring_hi 0.3
 
 # SWITCH BAND LEVELS
 # Nets that share a slot have spans that do not overlap. The shield and screen slots carry vcm.
+# The guard keeps C1's bottom-plate track off the summing node. Beside it, their 2.2 fF carried 0.2% of
+# C1's step at p1d into the held residue, a per-digit error that the trim cannot remove.
 set sd_tracks {vcm top screen bridge bridgec shield bot2 tb3 tb1 tb4 tb0 {tb2 c3a} {bot1 c3b}
-    x out vin vrefp vrefn}
+    guard x out vin vrefp vrefn}
 set gate_tracks {p1a p1ab p2a p2ab ptd ptdb p1d p1db pcv pcvb dacz daczb dacn dacnb dacp dacpb
     pta ptab trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b}
 set pitch 0.6
@@ -81,7 +83,7 @@ set shield_y {}
 set shield_kind {}
 foreach slot $sd_tracks {
     foreach name $slot {
-        if {$name in {shield screen}} {
+        if {$name in {shield screen guard}} {
             lappend shield_y [expr {$sd_y0 + $i * $pitch}]
             lappend shield_kind $name
         } else {
@@ -636,7 +638,8 @@ foreach side {p n} s {-1 1} {
 
 # Shields on vcm, over the floating bridge nodes and the top plate, tied at every vcm vertical.
 # The screen between the top plate and the bridge node stops short of the axis. Beyond it the bridge
-# track faces the top plate, which makes up for the wiring load on the bridge node.
+# track faces the top plate, which makes up for the wiring load on the bridge node. The guard runs
+# the length of the summing node.
 set screen_end 50.0
 foreach side {p n} s {-1 1} {
     set lo 1e9
@@ -649,6 +652,11 @@ foreach side {p n} s {-1 1} {
     foreach y $shield_y kind $shield_kind {
         set a [expr {$lo - 1.0}]
         set b [expr {$hi + 1.0}]
+        if {$kind eq "guard"} {
+            lassign [dict get $spans "x $side"] a b
+            set a [expr {$a - 1.0}]
+            set b [expr {$b + 1.0}]
+        }
         if {$kind eq "screen"} {
             if {$s < 0} {set b [expr {-$screen_end}]} else {set a $screen_end}
         }
