@@ -108,29 +108,34 @@ def fit(steps):
 def input_referred(rows, terms, ratio):
     """Each term's share of the code error in LSB.
 
-    With r(k) = 2 r(k-1) - D(k) Vref + e(k), the digits weigh vin - sum e(k) / 2^k, so a
-    transfer error e(k) moves the code by -e(k) / 2^k / LSB. ratio is C1/C2 at the trim code, so
-    the radix the capacitors alone give is 1 + ratio.
+    With r(k) = 2 r(k-1) - D(k) Vref + e(k), the digits weigh vin + sum e(k) / 2^k, so a
+    transfer error e(k) moves the code by e(k) / 2^k / LSB. ratio is C1/C2 at the trim code, so
+    the radix the capacitors alone give is 1 + ratio. The hold terms apply from cycle 2 on. The
+    first amplification starts from the sampled input, so its whole error is the first sample's.
     """
     shares = {"capacitor ratio": 0.0, "amplification": 0.0, "hold, in proportion": 0.0,
               "hold, per digit": 0.0, "offsets": 0.0, "first sample": 0.0, "unexplained": 0.0}
     for k in range(2, codes.BITS + 1):
         before, digit = rows[k - 2]["held"], rows[k - 2]["digit"]
         amplified, after = rows[k - 1]["amplified"], rows[k - 1]["held"]
-        weight = -1 / 2**(k - 1) / codes.LSB
-        error = after - (2 * before - digit * codes.VREF)
-        if k == 2:
-            shares["first sample"] += weight * error
-            continue
+        weight = 1 / 2**(k - 1) / codes.LSB
         parts = {
-            "capacitor ratio": (ratio - 1) * (before - digit * codes.VREF),
-            "amplification": (terms["amplify_gain"] - 1 - ratio) * before
-            - (terms["amplify_step"] - ratio * codes.VREF) * digit,
             "hold, in proportion": (terms["hold_gain"] - 1) * amplified,
             "hold, per digit": terms["hold_per_digit"] * digit,
-            "offsets": terms["amplify_offset"] + terms["hold_offset"],
+            "offsets": terms["hold_offset"],
         }
-        parts["unexplained"] = error - sum(parts.values())
+        parts["unexplained"] = after - amplified - sum(parts.values())
+        amplify_error = amplified - (2 * before - digit * codes.VREF)
+        if k == 2:
+            parts["first sample"] = amplify_error
+        else:
+            ratio_part = (ratio - 1) * (before - digit * codes.VREF)
+            gain_part = ((terms["amplify_gain"] - 1 - ratio) * before
+                         - (terms["amplify_step"] - ratio * codes.VREF) * digit)
+            parts["capacitor ratio"] = ratio_part
+            parts["amplification"] = gain_part
+            parts["offsets"] += terms["amplify_offset"]
+            parts["unexplained"] += amplify_error - ratio_part - gain_part - terms["amplify_offset"]
         for name, value in parts.items():
             shares[name] += weight * value
     return shares

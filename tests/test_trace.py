@@ -46,11 +46,17 @@ def test_shares_add_up_to_the_transfer_error():
     rows = converter(0.509, amplify_gain=1.996, hold_gain=0.998, per_digit=2e-3)
     terms = trace.fit(steps_of(amplify_gain=1.996, hold_gain=0.998, per_digit=2e-3))
     shares = trace.input_referred(rows, terms, 1.0)
-    total = sum(-(rows[k - 1]["held"] - (2 * rows[k - 2]["held"] - rows[k - 2]["digit"] * codes.VREF))
+    total = sum((rows[k - 1]["held"] - (2 * rows[k - 2]["held"] - rows[k - 2]["digit"] * codes.VREF))
                 / 2**(k - 1) / codes.LSB for k in range(2, codes.BITS + 1))
     assert sum(shares.values()) == pytest.approx(total, abs=1e-9)
     assert abs(shares["unexplained"]) < 1e-6
     assert shares["hold, per digit"] != 0
+
+
+def test_residue_held_high_reads_a_higher_code():
+    rows = converter(0.1, offset=0.5e-3)
+    shares = trace.input_referred(rows, trace.fit(steps_of(offset=0.5e-3)), 1.0)
+    assert sum(shares.values()) == pytest.approx(0.5e-3 * (1 - 2**-9) / codes.LSB, rel=1e-3)
 
 
 def test_too_few_transitions_fail():

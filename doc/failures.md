@@ -101,6 +101,7 @@ The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a 
 - **Mirrored verticals moved the n ports.** With net a on the outer vertical, the n half's x, out and vin tracks reach up to 2.2 um further in, and the port labels, placed at each track's inner end, followed them. The labels are now placed at their former points, which still lie on the tracks.
 - **Bridge over-compensated without the screen.** With the bridge track facing the top plate over its whole length, the charge model of the extracted netlist gave 0.061% a bridged step and -0.059% from code 15 to 16. The screen stops 50 um from the axis, which gives about 0.049%.
 - **Output coupled straight into the summing node.** On the extracted array the out track and the x track ran on adjacent metal2 slots for 28 um, and the reset switch between them put the out and x verticals 0.96 um apart for 29 um, which gave 4.88 fF from out to x on each side (`signoff extract signoff/adc10.toml mdac_array`). That capacitance bypasses C2, so the trim set C1 against C2 plus it, and the input gain came out about 0.24% low (adc_dc at tt). Beside the out track x now runs on metal1 under a vcm shield, with a vcm line on metal1 between it and the out track. In the reset switch's column x lands above the out track and drops on metal1, a vcm shield on metal3 runs between the two verticals, and each device carries metal1 only on the half of a contact that its bus leaves from. This gives 0.60 fF a side, and most of the rest lies in the switch's own contacts. A metal2 shield alone took off only 0.4 fF, because Magic's fringe from a metal1 edge to a metal2 track is not blocked by metal2 between them. A metal1 line between them is.
+- **C1's bottom-plate track beside the summing node.** The converter's codes ran up to 1.24 LSB from the ideal (dc_error at ff, 0.509 V) where the model, with the same capacitor ratio, gain and thresholds, read the ideal code. A residue trace (`make residue-trace`, the converter with its residue read at the end of every amplification and every hold) showed the held residue off its amplified value by 0.2% of the step that C1's bottom plate takes when p1d puts it back on the output: a fit over the cycles gave a hold gain of 0.9982 and 1.72 mV a digit at tt, 0.9979 and 1.68 mV at ss, and 0.9976 and 2.13 mV at ff_1v62. A 500 ns clock gave the same residues within 10 uV, so it was not settling. The extracted array put 2.19 fF from bot1 to x on each side (slot 12 beside slot 13 for 57 um), against C3 of 1 pF, and in the hold phase x is the hold loop's summing node. The schematic array, with no wiring, read a hold gain of 1.0006 and -0.25 mV a digit. A vcm guard slot on metal2 now runs between the bot1/c3b slot and x for x's whole length, and the tracks above it sit 0.6 um higher (layout/mdac.tcl follows). bot1 to x is 0.42 fF, and the same trace at tt reads a hold gain of 0.9999 and 0.34 mV a digit, so the whole cycle's radix at code 17 rose from 1.9939 to 1.9957 (`make residue-trace CORNER=tt` on four inputs, before and after). trim_steps at tt then puts C1 nearest C2 at code 21 in place of 17, because the 1.8 fF that left x had counted as part of C1.
 - **Dummy ring ties in the way of x.** The dummy ring was tied to the substrate strip by metal1 at ±52.2 um, across the path that x now takes on metal1. The ring is tied on the axis instead.
 - **Shield ordering shorted vcm to x.** The first metal2 shield over x was drawn as pairs of ends taken in the wrong order, so it ran across the gap left for x's via and LVS reported vcm shorted to xp and xn. The shield is now unbroken, because x reaches its metal1 run from above the out track.
 - **Via coverage lost its sign.** The reset switch's devices are made with `viadrn -40 viasrc +40` (metal1 on the top or the bottom 40% of a contact). Written through `expr`, "+40" became 40, which centres the metal1, and the PMOS x contact was left open in LVS. The values are now written as a literal list.

@@ -108,21 +108,22 @@ The channel is where the wiring could bypass the bridge. A metal3 vertical that 
 | 6 to 10 | bot2, tb3, tb1, tb4, tb0 |
 | 11 | tb2 inside, c3a outside |
 | 12 | bot1 inside (carried on to 75.7 um from the axis), c3b outside |
-| 13 | x (port track), over x's metal1 run a vcm shield 0.5 um wide beside the out track |
-| 14 to 17 | out, vin, vrefp, vrefn (port tracks, at their former heights) |
+| 13 | vcm guard, over x's whole length |
+| 14 | x (port track), over x's metal1 run a vcm shield 0.5 um wide beside the out track |
+| 15 to 18 | out, vin, vrefp, vrefn (port tracks) |
 
-A vertical comes down from the devices to its own track, so it crosses only the tracks above it. The floating and charge-taking nets therefore sit low in the channel, and the driven nets above them. The shield and the screen are tied to every vcm vertical that crosses them. The summing node x is forced to slot 13 by its port, and every trim vertical reaches past it. Under the trim switches x therefore runs on metal1 for 24 um, and bot1 fills slot 12 beside x as far as the C3 columns, so that no trim track faces x.
+A vertical comes down from the devices to its own track, so it crosses only the tracks above it. The floating and charge-taking nets therefore sit low in the channel, and the driven nets above them. The shield and the screen are tied to every vcm vertical that crosses them. The summing node x is forced to slot 14 by its port, and every trim vertical reaches past it. Under the trim switches x therefore runs on metal1 for 24 um, and bot1 fills slot 12 as far as the C3 columns, so that no trim track faces x. The guard in slot 13 keeps bot1 off x. In the hold phase x is the summing node of the hold loop, and bot1 then steps from the sub-DAC level to the output, so a capacitance between them leaves part of that step in the held residue (2.19 fF a side gave 0.2% of it, doc/failures.md, Layout). The guard moved every track above it 0.6 um up, and layout/mdac.tcl places the amplifier and the port pads 0.6 um higher to match.
 
 The out track must not face x either. Any capacitance from out straight to x bypasses C2. The trim sees it as part of C2, because its C2 step moves the outputs, but it holds no charge at sampling, so it lowers the input gain by Cox/(2·C2) and leaves the DAC gain alone. x therefore stays on metal1 out to 75 um from the axis. Beside the out track it runs 0.3 um below slot 13, with a vcm line on metal1 between it and the out track and the slot-13 vcm shield above it. In the reset switch's column x lands above the out track (at the vin slot, which is empty there) and drops to its run on metal1, a vcm shield on metal3 stands between the out and x verticals, and the two devices carry metal1 only on the half of each contact that its bus leaves from (`viadrn`/`viasrc` at 40%). The dummy ring is tied to the substrate strip on the axis, because x now crosses the ring's former ties.
 
-| Coupling, each side | Before | After |
-|---|---|---|
-| out to x (Cox) | 4.88 fF | 0.60 fF |
-| bot1 to x | 4.0 fF | 2.2 fF |
-| bot2 to x | 2.6 fF | 2.4 fF |
-| bit 0 to the bridge node | 0.78 fF | 0.48 fF |
+| Coupling, each side | Before | After | With the guard |
+|---|---|---|---|
+| out to x (Cox) | 4.88 fF | 0.60 fF | 0.60 fF |
+| bot1 to x | 4.0 fF | 2.2 fF | 0.42 fF |
+| bot2 to x | 2.6 fF | 2.4 fF | 2.29 fF |
+| bit 0 to the bridge node | 0.78 fF | 0.48 fF | |
 
-The figures are the Cw elements of build/extracted/mdac_array.spice from `signoff extract signoff/adc10.toml mdac_array`. Of the 0.60 fF, about 0.47 fF lies in the reset switch's own contacts, and the rest in the metal1 run and the drop under the out track. x and out each gain about 7 fF to vcm.
+The first two columns are the Cw elements of build/extracted/mdac_array.spice from `signoff extract signoff/adc10.toml mdac_array`, and the last is build/signoff/mdac/netlists/mdac_array.spice from `signoff run signoff/mdac.toml --only pex`. Of the 0.60 fF, about 0.47 fF lies in the reset switch's own contacts, and the rest in the metal1 run and the drop under the out track. x and out each gain about 7 fF to vcm.
 
 The bridge track is about 66 um long and carries about 20 fF of wiring to vcm, bridgec and the substrate, which would shrink the bridged bits to about 0.037% a step. The screen between the top plate and the bridge node therefore stops 50 um from the axis. Over the last 35 um the bridge track faces the top plate across the empty screen slot, which adds about 1.5 fF in parallel with the bridge capacitor and brings the bridged step back to about 0.05% (bridgep to topp 1.9 fF of wiring in all, from `signoff extract signoff/adc10.toml mdac_array`). The screen's end is the one tuning value. Each 5 um moves the bridged step by about 0.001%.
 
@@ -141,7 +142,7 @@ With the extracted array in a scratch copy of signoff/adc10.toml (an added `[[ce
 
 The schematic gives 0.0475 to 0.0614% a step. At tt the two halves agree within 0.002% on every step. Bits 1 and 2 weigh 0.102% and 0.203%, so the bridged section steps by about 0.051%. Bit 0 weighs 0.063%. Its riser and via no longer face the bridge node's link (0.48 fF from bit 0 to the bridge node, 0.78 fF before), but x on metal1 beside the ends of the trim tracks couples 0.135 fF straight from bit 0 to x, which the bridge does not divide. Every odd code therefore steps 0.063%, and the narrowest step, from code 3 to 4, is 0.037%. The handover to bit 3 (code 7 to 8) is 0.052%. At ff the MIM units are 11% smaller while the extracted wiring stays the same, so the steps are smallest there.
 
-With the out-to-x coupling gone, C1 is 0.09 to 0.10% below C2 at code 16. What remains is mostly the x vertical of the reset switch beside the bot2 vertical of the neighbouring bot2/out column (2.4 fF), which adds to C2 only. The trim averaged over both sides is nearest zero at code 17 at tt (-0.010%, p 0.007% and n -0.027%), and trim/production_code holds 17. With that code, `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=-0.781,0.779 -j 2` reads codes 12 and 1010 (error 0.16 and 0.56 LSB, ideal 12.16 and 1010.56), as the array's schematic does at code 16. At code 23 with the former wiring the same run read 13 and 1009, a gain 0.24% low.
+With the out-to-x coupling gone, C1 is 0.09 to 0.10% below C2 at code 16. What remains is mostly the x vertical of the reset switch beside the bot2 vertical of the neighbouring bot2/out column (2.4 fF), which adds to C2 only. The trim averaged over both sides is nearest zero at code 17 at tt (-0.010%, p 0.007% and n -0.027%), and trim/production_code holds 17. With that code, `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=-0.781,0.779 -j 2` reads codes 12 and 1010 (error 0.16 and 0.56 LSB, ideal 12.16 and 1010.56), as the array's schematic does at code 16. At code 23 with the former wiring the same run read 13 and 1009, a gain 0.24% low. The guard in slot 13 took 1.8 fF of bot1 to x away, which had counted as part of C1, and trim_steps at tt then reads C1 nearest C2 at code 21 (+0.022%, p 0.039% and n 0.006%; code 20 gives -0.037%), so trim/production_code held 21 until make trim was run on the guarded array (`signoff sim signoff/adc10.toml trim_steps --corner tt`).
 
 Transmission gates are drawn as columns, the NMOS below and the PMOS above, with both devices' sources and drains on metal2 buses joined by metal3 verticals. At L = 0.15 um the kit puts the gate contacts of alternate fingers at opposite ends, so a poly bar joins all fingers at the end that is wired. The five trim inverters sit on the axis and are shared by both halves.
 
