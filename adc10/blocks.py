@@ -1,4 +1,4 @@
-"""Block runs of the converter model: capacitor ratio per trim code, amplifier transfer, thresholds, noise."""
+"""Block runs of the converter model: capacitor ratio per trim code, C2 bypass, amplifier transfer, thresholds, noise."""
 
 import math
 import os
@@ -156,6 +156,68 @@ foreach code {listed}
   echo "ratio $code $&ratio_p $&ratio_n"
   destroy all
 end
+.endc
+.end
+"""
+
+
+def bypass_deck(header, netlist):
+    """Charge from the output side straight into the summing nodes, against C2's through the top plates.
+
+    The top-plate switch is open and the top plates and C3's summing-side plates are held at vcm,
+    so the outputs reach x only by wiring and device capacitance. That capacitance is in the
+    feedback as C2 is but held no charge when C1 and C2 sampled, so it lowers the gain for the
+    input and leaves the DAC step alone.
+    """
+    phases = PHASES_AMPLIFY.replace("vp2a p2a 0 {vdd}", "vp2a p2a 0 0").replace("vp2ab p2ab 0 0", "vp2ab p2ab 0 {vdd}")
+    if phases == PHASES_AMPLIFY:
+        raise BlockError("bypass: the amplification phases hold no p2a line to open")
+    return f"""model bypass: output to summing node outside C2
+.include "{header}"
+.include "{netlist}"
+
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vssa vssa 0 0
+vcmsrc vcm 0 0.9
+vinp vinp 0 0.9
+vinn vinn 0 0.9
+vrefp vrefp 0 1.3
+vrefn vrefn 0 0.5
+
+* TRIM CODE 16
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 {{vdd}}
+
+* PHASES AS IN AMPLIFICATION, TOP-PLATE SWITCH OPEN
+{phases}
+* DRIVES
+voutp outp 0 dc 0.9 ac 1
+voutn outn 0 dc 0.9 ac 1 180
+
+xarray vdda vssa vinp vinn vrefp vrefn vcm xp xn outp outn trim0 trim1 trim2 trim3 trim4
++ p1a p1ab p2a p2ab p1d p1db ptd ptdb pta ptab pcv pcvb dacp dacpb dacn dacnb dacz daczb mdac_array
+
+* VIRTUAL GROUNDS
+vxp xp vcm 0
+vxn xn vcm 0
+vtopp xarray.topp vcm 0
+vtopn xarray.topn vcm 0
+vc3bp xarray.c3bp vcm 0
+vc3bn xarray.c3bn vcm 0
+lbridgep xarray.bridgep vcm 1e9
+lbridgen xarray.bridgen vcm 1e9
+lbridgecp xarray.bridgecp vcm 1e9
+lbridgecn xarray.bridgecn vcm 1e9
+
+.control
+ac lin 1 100k 100k
+let share_p = imag(i(vxp))/(imag(i(vxp)) + imag(i(vtopp)))
+let share_n = imag(i(vxn))/(imag(i(vxn)) + imag(i(vtopn)))
+echo "bypass $&share_p $&share_n"
 .endc
 .end
 """
@@ -568,6 +630,17 @@ def all_codes(measured):
     return [base + sum(weights[bit] for bit in range(5) if code >> bit & 1) for code in range(32)]
 
 
+def read_bypass(text):
+    """Share of the feedback charge that bypasses C2, the mean of both sides."""
+    found = re.findall(rf"(?m)^bypass\s+({NUMBER})\s+({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise BlockError("no bypass line")
+    plus, minus = float(found[0][0]), float(found[0][1])
+    if not (0 <= plus < 0.02 and 0 <= minus < 0.02):
+        raise BlockError(f"bypass shares {plus} and {minus} are out of range")
+    return (plus + minus) / 2
+
+
 def read_transfer(text):
     """Amplifier input against differential output, sorted by output."""
     rows = []
@@ -619,13 +692,15 @@ def environment():
 
 def measure(folder, header, netlist, root, codes, trim=16, noise=True, thresholds=True, parallel=2):
     """Block figures of one corner and sample: C1/C2 at each code, transfer, thresholds, noise."""
-    decks = [("ratio", ratio_deck(header, netlist, codes)), ("gain", gain_deck(header, netlist, root, trim))]
+    decks = [("ratio", ratio_deck(header, netlist, codes)), ("gain", gain_deck(header, netlist, root, trim)),
+             ("bypass", bypass_deck(header, netlist))]
     if thresholds:
         decks.append(("thresholds", threshold_deck(header, netlist, root)))
     if noise:
         decks += [("noise", noise_deck(header, netlist, root, trim)), ("sampling", sampling_deck(header, netlist, root))]
     logs = run_all(folder, decks, parallel)
-    figures = {"ratios": read_ratios(logs["ratio"], codes), "transfer": read_transfer(logs["gain"])}
+    figures = {"ratios": read_ratios(logs["ratio"], codes), "transfer": read_transfer(logs["gain"]),
+               "bypass": read_bypass(logs["bypass"])}
     if thresholds:
         figures["thresholds"] = read_thresholds(logs["thresholds"])
     if noise:

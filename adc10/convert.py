@@ -284,10 +284,11 @@ def report(folder, inputs, high, cmc_start=None, power=True):
 def model_report(blocks_run, vin, measured, trim):
     """The model's code for the same input and trim code, from the block runs of this corner."""
     figures = blocks_run.result()
-    parameters = model.Parameters(figures["ratios"][trim], figures["transfer"], figures["thresholds"])
+    parameters = model.Parameters(figures["ratios"][trim], figures["transfer"], figures["thresholds"],
+                                  bypass=figures["bypass"])
     found = model.code(parameters, vin)
-    print(f"# model C1/C2 {parameters.ratio:.6f}, thresholds {parameters.thresholds[0]:+.4f} and "
-          f"{parameters.thresholds[1]:+.4f} V")
+    print(f"# model C1/C2 {parameters.ratio:.6f}, C2 bypass {parameters.bypass:.6f}, thresholds "
+          f"{parameters.thresholds[0]:+.4f} and {parameters.thresholds[1]:+.4f} V")
     print(f"model_code = {found}")
     print(f"model_delta_lsb = {abs(found - measured)}")
 

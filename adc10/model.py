@@ -27,6 +27,7 @@ class Parameters:
     thresholds: tuple = (-codes.THRESHOLD, codes.THRESHOLD)
     sampled_sigma: float = 0.0         # V, across C1 and C2 when they sample
     amplifier_sigma: float = 0.0       # V, at the residue
+    bypass: float = 0.0                # share of the feedback charge that passes C2 by
 
 
 def ideal(ratio=1.0):
@@ -42,10 +43,14 @@ def amplifier_input(parameters, vout):
 
 
 def residue(parameters, v, d):
-    """Output of one amplification: vo + vx(vo)/beta = (1 + C1/C2) v - D (C1/C2) Vref."""
+    """Output of one amplification: vo + vx(vo)/beta = (1 + C1/C2 - bypass) v - D (C1/C2) Vref.
+
+    C1/C2 is read against C2 with the capacitance that couples the output side straight into the
+    summing node. That capacitance held no charge at sampling, so its share comes off the input's gain.
+    """
     ratio = parameters.ratio
     beta = 1 / (1 + ratio + PARASITIC_RATIO)
-    target = (1 + ratio) * v - d * ratio * codes.VREF
+    target = (1 + ratio - parameters.bypass) * v - d * ratio * codes.VREF
     out = target
     for _ in range(4):
         out = target - amplifier_input(parameters, out) / beta
@@ -122,7 +127,8 @@ def sample_figures(root, folder, header, netlist):
     typical = blocks.measure(typical_folder, typical_header, netlist, root, blocks.BITS_CODES,
                              noise=at_typical, thresholds=at_typical, parallel=1)
     typical_ratios = blocks.all_codes(typical["ratios"])
-    trim, radices = trim_choice(lambda ratio: Parameters(ratio, typical["transfer"]), typical_ratios)
+    trim, radices = trim_choice(lambda ratio: Parameters(ratio, typical["transfer"], bypass=typical["bypass"]),
+                                typical_ratios)
     print(f"# radix at tt from {min(radices):.5f} to {max(radices):.5f}, code {trim} at {radices[trim]:.5f}")
 
     if at_typical:
@@ -133,10 +139,10 @@ def sample_figures(root, folder, header, netlist):
 
     def at(code_):
         return Parameters(ratios[code_], corner["transfer"], corner["thresholds"],
-                          np.sqrt(corner["sampled_v2"]), np.sqrt(corner["amplifier_out_v2"]))
+                          np.sqrt(corner["sampled_v2"]), np.sqrt(corner["amplifier_out_v2"]), corner["bypass"])
 
     trimmed, untrimmed = at(trim), at(16)
-    print(f"# C1/C2 {trimmed.ratio:.6f} at code {trim}, {untrimmed.ratio:.6f} at code 16")
+    print(f"# C1/C2 {trimmed.ratio:.6f} at code {trim}, {untrimmed.ratio:.6f} at code 16, C2 bypass {trimmed.bypass:.6f}")
     print(f"# thresholds {trimmed.thresholds[0]:+.4f} and {trimmed.thresholds[1]:+.4f} V")
     print(f"# estimate from .noise: {trimmed.sampled_sigma * 1e6:.1f} uV sampled, "
           f"{trimmed.amplifier_sigma * 1e6:.1f} uV at the residue, rms")

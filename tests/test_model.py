@@ -149,3 +149,26 @@ def test_typical_header_keeps_the_sample():
 def test_header_without_a_corner_file_fails():
     with pytest.raises(blocks.BlockError):
         blocks.typical_header(HEADER.replace(".temp -40\n", ""))
+
+
+def test_bypass_lowers_the_input_gain_alone():
+    plain, bypassed = model.ideal(1.0), model.Parameters(1.0, bypass=0.003)
+    assert model.radix(bypassed) == pytest.approx(model.radix(plain) - 0.003, abs=1e-6)
+    step = model.residue(bypassed, 0.0, 1) - model.residue(plain, 0.0, 1)
+    assert step == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bypass_is_read_as_the_mean_of_both_sides():
+    assert blocks.read_bypass("bypass 0.0028 0.0030\n") == pytest.approx(0.0029)
+
+
+@pytest.mark.parametrize("text", ["", "bypass 0.003\n", "bypass 0.003 x\n", "bypass 0.5 0.5\n",
+                                  "bypass 0.003 0.003\nbypass 0.003 0.003\n"])
+def test_garbled_bypass_fails(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.read_bypass(text)
+
+
+def test_bypass_deck_opens_the_top_plate_switch():
+    text = blocks.bypass_deck("header.spice", "cells.spice")
+    assert "vp2a p2a 0 0" in text and "vp2ab p2ab 0 {vdd}" in text
