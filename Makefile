@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.2
 
-.PHONY: all build netlists layouts layout-png convert check test signoff-run logic-check clean amp-offset cmc-start crossings subadc-load ota-dc-clocked clkgen-frame trim residue-trace
+.PHONY: all build netlists layouts layout-png convert check test signoff-run logic-check clean amp-offset cmc-start crossings subadc-load ota-dc-clocked clkgen-frame trim residue-trace residue-doc
 
 all: build convert
 
@@ -246,6 +246,11 @@ residue-trace: build
 	-TRACE_VIN="$(TRACE_VIN)" TRACE_PERIOD_NS=$(TRACE_PERIOD_NS) signoff sim build/scratch/residue_trace.toml residue_trace --corner $(CORNER) --out $(TRACE_OUT)
 	@grep -q '^radix = ' $(TRACE_OUT)/spec/residue_trace/$(CORNER)/command.log || { echo 'residue-trace: no fit was printed' >&2; exit 1; }
 	@cat $(TRACE_OUT)/spec/residue_trace/$(CORNER)/command.log
+
+# doc/residue_trace.md from the four corners' runs of residue-trace, named by RESIDUE_RUN
+RESIDUE_RUN ?= make residue-trace at each corner on revision $(shell git rev-parse --short HEAD 2>/dev/null)
+residue-doc:
+	$(PYTHON) -m scripts.residue_doc --runs build/residue_trace --run-name '$(RESIDUE_RUN)' --out doc/residue_trace.md
 
 # DATASHEET
 # Tables and curves of doc/datasheet.md from a whole run left in build/signoff (make check).

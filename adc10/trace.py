@@ -111,7 +111,8 @@ def input_referred(rows, terms, ratio):
     With r(k) = 2 r(k-1) - D(k) Vref + e(k), the digits weigh vin + sum e(k) / 2^k, so a
     transfer error e(k) moves the code by e(k) / 2^k / LSB. ratio is C1/C2 at the trim code, so
     the radix the capacitors alone give is 1 + ratio. The hold terms apply from cycle 2 on. The
-    first amplification starts from the sampled input, so its whole error is the first sample's.
+    first amplification starts from the sampled input and lies outside the fit, so its whole error
+    is the first sample's.
     """
     shares = {"capacitor ratio": 0.0, "amplification": 0.0, "hold, in proportion": 0.0,
               "hold, per digit": 0.0, "offsets": 0.0, "first sample": 0.0, "unexplained": 0.0}

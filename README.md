@@ -94,16 +94,21 @@ and finds each sample's trim code on block runs at tt, 27 C and 1.8 V. adc_dc co
 code for its input beside each transistor conversion (model_agreement). Noise is an estimate from
 .noise, because ngspice has no periodic noise analysis, and it leaves the stretch row sndr about
 1 dB above its 60 dB line. doc/dc_margin.md (`make dc-margin`) traces every adc_dc code to its
-digits against the ideal stream and the model.
+digits against the ideal stream and the model, and doc/residue_trace.md (`make residue-trace` at
+each corner, then `make residue-doc`) splits every input's error into the terms of the
+amplification and hold transfers.
 
-The production trim code is 17, the code at which trim_steps puts C1 nearest C2 on the extracted
-array at tt, averaged over both halves (-0.010%); the model picks 17 or 18 for its mismatch
-samples. `make trim` ran the tester's search (trim/search.py) on transistors at tt once, before
-the comparator's bleeders, and picked code 28 from a carry step of +0.64 LSB. Its codes jump by
-about 0.9 LSB between neighbouring inputs at places that are not all first-digit carries, which the
-search takes for radix error, so its code is not used (signoff/pending, trim_search). On the
-extracted array the trim steps are 0.031% to 0.068% over the four corners, monotonic at each
-(doc/layout.md). The crossing corners are recorded in doc/crossings.md (`make crossings`).
+The production trim code is 25, written by `make trim`: the tester's search (trim/search.py)
+converts 32 DC inputs either side of both first-digit carries on transistors at tt at code 16,
+read a carry step of +0.45 LSB (radix 1.9955) and picked 25. The model picks 25 or 26 for its
+nominal run and mismatch samples at tt. trim_steps alone would put C1 nearest C2 at code 21,
+because the wiring that couples the output side straight into the summing node (2.9 fF a side)
+counts as part of C2 there but held no charge at sampling, so it takes about 0.29% off the
+input's gain. The model reads that share from a block run of its own (0.00286 at tt). On the
+extracted array the trim steps are 0.034% to 0.066% at tt, monotonic at each corner
+(doc/layout.md). `make residue-trace` runs the converter with its residue saved and fits the
+amplification and hold transfers cycle by cycle, which is how the summing-node coupling to C1's
+bottom plate was found (doc/failures.md, Layout). The crossing corners are recorded in doc/crossings.md (`make crossings`).
 
 The logic's self-checking bench (logic_sim) checks 9325 frames from the project's digit arithmetic,
 releases reset at ten phases of the clock with no unknown output, and catches the planted
@@ -114,9 +119,9 @@ derate) routes with no violation, with 44.64 ns of setup slack and 0.28 ns of ho
 
 ![Drawn leaves of the MDAC core (ota, cmfb, mdac_array) and the core mdac](doc/core_layout.png)
 
-bias (78 × 24 um), ota (87 × 47 um), cmfb (34 × 19 um) and mdac_array (194 × 97 um) are each
+bias (78 × 24 um), ota (87 × 47 um), cmfb (34 × 19 um) and mdac_array (194 × 97.2 um) are each
 drawn by a Magic Tcl script in layout/, and layout/mdac.tcl places ota, cmfb and mdac_array as the
-core mdac (194.8 × 144.8 um). All five pass DRC in Magic and KLayout and LVS (`signoff run
+core mdac (194.8 × 145.4 um). All five pass DRC in Magic and KLayout and LVS (`signoff run
 signoff/mdac.toml` and `signoff run signoff/core.toml`). doc/layout.md describes the floorplans and
 their matching; the picture is made by `make layout-png` from the built GDS.
 
@@ -135,7 +140,8 @@ doc/crossings.md), `make subadc-load` (the sub-ADC's load on the residue and inp
 benches/core_settle.sp puts in its place), `make ota-dc-clocked CORNER=ss` (ota_dc with the
 CMFB clocked, one corner), `make clkgen-frame CORNER=tt` (the glitch count of one corner),
 `make trim` (the tester's trim search on transistors at tt, outside CI, which writes
-trim/production_code) and `make datasheet DATASHEET_RUN="..."` (the datasheet's tables and curves
+trim/production_code), `make residue-trace CORNER=tt` (the converter's residues and the terms of
+each cycle's transfer, outside CI) and `make datasheet DATASHEET_RUN="..."` (the datasheet's tables and curves
 from the whole run left in build/signoff).
 
 ## What it needs

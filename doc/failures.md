@@ -77,6 +77,7 @@ The clocked variant of ota_dc is benches/ota_dc_clocked.sp, run one corner at a 
 ## Converter runs
 
 - **Converter runs over their CPU budget (open).** An adc_dc conversion took 430 CPU-seconds at tt under load (0.509 V, gear at reltol 1e-3 and a 1 ns step limit): 16810 time points, 4144 of them rejected, and 59090 Newton iterations, of which device loading took 60% and factoring 23%. The step limit was not the cause (2 ns: 409 s, 5 ns: 408 s), and trtol=7 gave exactly the same time points, because ngspice holds trtol at 1 while XSPICE devices are present. Trapezoidal steps took 352 s and reltol=2e-3 with gear 380 s, each with the same code and digits there, and both together 280 s. With a 5 ns step limit added as well (242 s) the same input kept its code but changed its second and third digits, because its first residue lies 18 mV from a threshold. Trapezoidal steps at reltol=2e-3 then gave the same codes and digits as the clean-clone run of 944dee4 at all eight inputs at tt and ff_1v62, but at ss the last digit changed at -0.2, 0.2 and 0.779 V and with it the code (384, 640 and 1011 in place of 383, 641 and 1010; `signoff sim signoff/adc10.toml adc_dc --corner ss`). Those inputs leave their last residue within a few mV of a threshold, so any change of integration moves them, and the settings are not used: the converter decks keep gear at reltol 1e-3.
+- **Trim search taken to misread the codes.** make trim on the unguarded array picked code 28 from a carry step of +0.64 LSB (radix 1.9938 at code 16). Its code was not used, because the converter's codes also jumped by about 0.9 LSB between neighbouring inputs, not all of them at first-digit carries (0.188 to 0.190, 0.215 to 0.217 and -0.217 to -0.219 V), and code 17 from trim_steps stood in. The residue trace later put the radix at 1.9939 at code 17, so the search had read the radix right: the hold error from C1's bottom-plate coupling into the summing node lowered the radix, and the jumps were the code steps that this error makes at lower-digit carries. With the guard in place make trim read +0.45 LSB (radix 1.9955 at code 16) and picked 25, which trim/production_code now holds, and the residue trace puts the radix at code 25 at 1.9998 (tt) and 2.0015 (ss).
 - **Where the converter's time steps go (open).** A profile of one adc_dc run at tt (0.2 V: 12435 accepted and 4023 rejected points, 57619 Newton iterations) put 61% of the accepted points, 88% of the rejections and 72% of the CPU in the 20 ns around the two clock edges, where the clock generator's gates switch in about six bursts an edge, with steps of 16 to 17 ps. Every rejection was a truncation rejection. The clock generator run alone with its inputs replayed took 12524 accepted and 4221 rejected points, so it sets the number of points, while the analog blocks with the array's 1212 wiring capacitors make about 77% of the cost of each point. `.option chgtol=1e-13` cut the iterations by about 40% (34776) and kept the code and all ten digits at tt (0.2, -0.023 V) and ss (0.2, -0.2, 0.779 V), but it moved the tenth residue at ss, 0.779 V by 5 mV (-184.32 against -189.37 mV), the strobe edge by up to 0.74 ns and the reference currents by up to 2.4%, and chgtol=1e-12 changed a digit. A tighter chgtol of 1e-15 moved the same residue 5 mV the other way (-194.51 mV), so inputs within about 0.01 LSB of a transition depend on the step control whatever the setting. chgtol is not changed. ngspice 45 lowers trtol to 1 with XSPICE devices present only while `xtrtol` is unset, so the deck's own `.option trtol=1` is what holds it, and the kit-cell flip-flops need it (Logic). All of these are hand runs of the convert.sp of `signoff sim signoff/adc10.toml adc_dc` folders.
 
 ## Logic

@@ -4,13 +4,13 @@ The core is drawn leaf by leaf, each by a short Magic Tcl script in layout/ that
 
 ## Core
 
-The core measures 194.8 × 144.8 um (mdac.area_um2 = 28199 from `signoff run signoff/core.toml --only drc,lvs,pex`), inside the 200 × 150 um that the architecture allows. layout/mdac.tcl reads the three leaves' GDS from build/layout, places them and wires them with rectangles in the top cell. The array and the amplifier share one axis (x = 0), and their p halves lie at x < 0.
+The core measures 194.8 × 145.4 um (mdac.area_um2 = 28316 from `signoff run signoff/core.toml --only drc,lvs`), inside the 200 × 150 um that the architecture allows. layout/mdac.tcl reads the three leaves' GDS from build/layout, places them and wires them with rectangles in the top cell. The array and the amplifier share one axis (x = 0), and their p halves lie at x < 0.
 
 | Leaf | Origin (um) | Extent (um) |
 |---|---|---|
-| mdac_array | (0, 0) | x -96.95 to 96.95, y 0 to 96.6 |
-| ota | (0, 101.6) | x -43.4 to 43.4, y 97.9 to 144.8 |
-| cmfb, mirrored | (-63.65, 125.6) | x -80.9 to -46.4, y 122.6 to 142.0 |
+| mdac_array | (0, 0) | x -96.95 to 96.95, y 0 to 97.2 |
+| ota | (0, 102.2) | x -43.4 to 43.4, y 98.5 to 145.4 |
+| cmfb, mirrored | (-63.65, 126.2) | x -80.9 to -46.4, y 123.2 to 142.6 |
 
 The amplifier's NMOS row faces the array's PMOS row and n-well strip, and the amplifier's lowest shapes sit 1.3 um above that n-well. The CMFB is mirrored so that its outp half faces the amplifier.
 
@@ -142,7 +142,7 @@ With the extracted array in a scratch copy of signoff/adc10.toml (an added `[[ce
 
 The schematic gives 0.0475 to 0.0614% a step. At tt the two halves agree within 0.002% on every step. Bits 1 and 2 weigh 0.102% and 0.203%, so the bridged section steps by about 0.051%. Bit 0 weighs 0.063%. Its riser and via no longer face the bridge node's link (0.48 fF from bit 0 to the bridge node, 0.78 fF before), but x on metal1 beside the ends of the trim tracks couples 0.135 fF straight from bit 0 to x, which the bridge does not divide. Every odd code therefore steps 0.063%, and the narrowest step, from code 3 to 4, is 0.037%. The handover to bit 3 (code 7 to 8) is 0.052%. At ff the MIM units are 11% smaller while the extracted wiring stays the same, so the steps are smallest there.
 
-With the out-to-x coupling gone, C1 is 0.09 to 0.10% below C2 at code 16. What remains is mostly the x vertical of the reset switch beside the bot2 vertical of the neighbouring bot2/out column (2.4 fF), which adds to C2 only. The trim averaged over both sides is nearest zero at code 17 at tt (-0.010%, p 0.007% and n -0.027%), and trim/production_code holds 17. With that code, `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=-0.781,0.779 -j 2` reads codes 12 and 1010 (error 0.16 and 0.56 LSB, ideal 12.16 and 1010.56), as the array's schematic does at code 16. At code 23 with the former wiring the same run read 13 and 1009, a gain 0.24% low. The guard in slot 13 took 1.8 fF of bot1 to x away, which had counted as part of C1, and trim_steps at tt then reads C1 nearest C2 at code 21 (+0.022%, p 0.039% and n 0.006%; code 20 gives -0.037%), so trim/production_code held 21 until make trim was run on the guarded array (`signoff sim signoff/adc10.toml trim_steps --corner tt`).
+With the out-to-x coupling gone, C1 is 0.09 to 0.10% below C2 at code 16. What remains is mostly the x vertical of the reset switch beside the bot2 vertical of the neighbouring bot2/out column (2.4 fF), which adds to C2 only. The trim averaged over both sides is nearest zero at code 17 at tt (-0.010%, p 0.007% and n -0.027%), and trim/production_code holds 17. With that code, `signoff sim signoff/adc10.toml adc_dc --corner tt --at vin=-0.781,0.779 -j 2` reads codes 12 and 1010 (error 0.16 and 0.56 LSB, ideal 12.16 and 1010.56), as the array's schematic does at code 16. At code 23 with the former wiring the same run read 13 and 1009, a gain 0.24% low. The guard in slot 13 took 1.8 fF of bot1 to x away, which had counted as part of C1, and trim_steps at tt then reads C1 nearest C2 at code 21 (+0.022%, p 0.039% and n 0.006%; code 20 gives -0.037%), (`signoff sim signoff/adc10.toml trim_steps --corner tt`). make trim on the guarded array picked 25. The four codes more make up for the output side's coupling straight into x (bot2 to x 2.29 fF and out to x 0.60 fF a side), which trim_steps counts as part of C2 but which held no charge at sampling.
 
 Transmission gates are drawn as columns, the NMOS below and the PMOS above, with both devices' sources and drains on metal2 buses joined by metal3 verticals. At L = 0.15 um the kit puts the gate contacts of alternate fingers at opposite ends, so a poly bar joins all fingers at the end that is wired. The five trim inverters sit on the axis and are shared by both halves.
 
