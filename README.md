@@ -30,31 +30,31 @@ The bias, the amplifier (ota), the common-mode feedback (cmfb) and the capacitor
 are drawn, and every row of signoff/adc10.toml simulates their extracted netlists. The clock
 generator, the comparators and the sub-ADC front end are not drawn yet, so their rows run on the
 schematic. The figures below are the worst over the four corners (tt, ss, ff, ff_1v62) from the
-whole `signoff run` of each configuration in the clean-clone `.ci/run` of revision 5819b74 (67.1
-minutes, 506 CPU-minutes, exit 0), which ended SIGNOFF PASS for signoff/adc10.toml,
+whole `signoff run` of each configuration in the clean-clone `.ci/run` of revision c29c015 (69.6
+minutes, 520 CPU-minutes, exit 0), which ended SIGNOFF PASS for signoff/adc10.toml,
 signoff/mdac.toml and signoff/core.toml. The datasheet (doc/datasheet.md, Electrical
 characteristics) gives min, typ and max of every row from the same run.
 
 | Row | Limit | Worst | At | Source | Bench |
 |---|---|---|---|---|---|
-| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 0 (codes 128, 544, 928) | tt | extracted core | adc_tt |
+| main_typical, logic as kit-cell transistors | ≤ 2 LSB | 1 (codes 129, 544, 928) | tt | extracted core | adc_tt |
 | power, all pins, logic as transistors | ≤ 1.5 mW | 1.019 | tt | extracted core | adc_tt |
 | amp_gain, least local gain over ±0.8 V out | ≥ 72 dB | 90.28 | ff_1v62 | extracted | ota_dc |
-| amp_pm_dm, amplification phase | ≥ 55° | 89.19 | ff | extracted | ota_stb |
+| amp_pm_dm, amplification phase | ≥ 55° | 89.16 | ff | extracted | ota_stb |
 | amp_pm_cm, amplification phase | ≥ 45° | 68.08 | ff | extracted | ota_stb |
-| amp_pm_hold, least of both in hold | ≥ 45° | 68.44 | ff | extracted | ota_stb |
-| residue_settle, 1.6 V step to 0.78 mV, real clock generator | ≤ 100 ns | 64.98 | ss | extracted core | mdac_settle |
-| core_settle (signoff/mdac.toml) | ≤ 100 ns | 72.4 | ss | extracted | core settle bench |
-| placed_settle (signoff/core.toml) | ≤ 100 ns | 71.11 | ss | extracted | core settle bench |
+| amp_pm_hold, least of both in hold | ≥ 45° | 68.43 | ff | extracted | ota_stb |
+| residue_settle, 1.6 V step to 0.78 mV, real clock generator | ≤ 100 ns | 65.42 | ss | extracted core | mdac_settle |
+| core_settle (signoff/mdac.toml) | ≤ 100 ns | 65.28 | ss | extracted | core settle bench |
+| placed_settle (signoff/core.toml) | ≤ 100 ns | 64.65 | ss | extracted | core settle bench |
 | bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0.2005 | ss | extracted | bias_startup |
 | comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 13.25 | sample 14 | schematic | comp_offset |
 | comp_threshold_corners (project row), 16 samples at ss, ff, ff_1v62 | ≤ 100 mV | 28.25 | ss, sample 16 | schematic | comp_offset |
-| dc_error, eight inputs, trim code 17 | ≤ 2 LSB | 1.24 | ff, 0.509 V | extracted core | adc_dc |
+| dc_error, eight inputs, trim code 25 | ≤ 2 LSB | 1.00 | ff, -0.2 V | extracted core | adc_dc |
 | model_agreement, eight inputs | ≤ 1 LSB | 1 | several | model and extracted core | adc_dc |
-| dnl_trimmed, five samples | ≤ 0.5 LSB | 0.0469 | ff_1v62, sample 2 | model | model |
-| dnl_untrimmed (stretch), five samples | ≤ 1 LSB | 0.1641 | ff_1v62, sample 3 | model | model |
-| sndr (stretch), five samples | ≥ 60 dB | 60.57 | ff_1v62, sample 1 | model | model |
-| dnl_trimmed_typical (project row), nominal | ≤ 0.5 LSB | 0.0156 | tt | model | model |
+| dnl_trimmed, five samples | ≤ 0.5 LSB | 0.198 | ff_1v62, sample 2 | model | model |
+| dnl_untrimmed (stretch), five samples | ≤ 1 LSB | 0.8287 | ff, sample 5 | model | model |
+| sndr (stretch), five samples | ≥ 60 dB | 60.21 | ff_1v62, sample 4 | model | model |
+| dnl_trimmed_typical (project row), nominal | ≤ 0.5 LSB | 0.0049 | tt | model | model |
 | logic_bench and logic_reset | 0 | 0 and 0 | no corners | RTL in Icarus | logic_sim |
 | logic_setup, logic_hold, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 44.64 ns, 0.28 ns, 0 | slow and fast Liberty | routed logic | logic_flow |
 | phase_gap (project row), least non-overlap | ≥ 2 ns | 2.097 | ff | schematic | clkgen_phases |
@@ -65,9 +65,9 @@ characteristics) gives min, typ and max of every row from the same run.
 | strobe_lead (project row) | ≥ 30 ns | 52.42 | ss | schematic | clkgen_phases |
 | kick_decisions (project row) | 0 | 0 | every corner | schematic, extracted core | kick_decisions |
 | phase_glitches (project row) | 0 | 0 | every corner | schematic | clkgen_frame |
-| trim_monotonic (project row), least trim step | ≥ 0 % | 0.0306 | ff_1v62 | extracted | trim_steps |
-| switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.69 | ss | extracted | switch_pole |
-| hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 5.578 | ss | extracted | switch_pole_hold |
+| trim_monotonic (project row), least trim step | ≥ 0 % | 0.0264 | ff | extracted | trim_steps |
+| switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.65 | ss | extracted | switch_pole |
+| hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 5.559 | ss | extracted | switch_pole_hold |
 
 The planted faults were caught in the same run: the bias start-up slip (bias_startup), the logic's
 chain restart (logic_bench), the array's centroid slip (dnl_trimmed_typical) and the missing tail
@@ -205,8 +205,9 @@ time). The converter runs are slow because every clock edge moves the clock gene
 comparators and the logic. With the default solver an adc_dc run took 6.2 CPU-minutes at tt on the
 idle machine, and more than 12.4 with KLU, which is therefore not used.
 
-The whole of CI, a clean-clone `.ci/run` of revision 5819b74 with an empty HOME, took 67.1 minutes
-on 8 cores and 506 CPU-minutes of user time (from `/usr/bin/time`), of which the spec checks of
-signoff/adc10.toml took 3695 s of wall time. The clean-clone `.ci/run` of 076242e, whose changes after 5819b74 are documents alone, took 59.0 minutes and 442 CPU-minutes, again with all three configurations at SIGNOFF PASS. That is over the aims of 30 minutes and 150
+The whole of CI, a clean-clone `.ci/run` of revision c29c015 with an empty HOME, took 69.6 minutes
+on 8 cores and 520 CPU-minutes of user time (from `/usr/bin/time`), of which the spec checks of
+signoff/adc10.toml took 3784 s of wall time, with all three configurations at SIGNOFF PASS. That is
+over the aims of 30 minutes and 150
 CPU-minutes, and on a 2-core machine it would overrun the 120-minute limit, so ci_time stands on
 signoff/pending with each attempt (doc/failures.md, Converter runs).
