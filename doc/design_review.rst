@@ -199,4 +199,8 @@ of the plan added the rows S1 and S2, and a reading of the first cut the rows T1
        adc_dc run at tt took 365 CPU-seconds in place of 565 on the same loaded machine.
      - CI time and its CPU total in the README, from the clean-clone run; ci_time stays listed
        while either is over its aim.
-
+   * - D1
+     - Settling, DNL and DC-error figures read as the macro's own, beyond their conditions.
+     - low
+     - Notes after the tables, in the curve texts and README rows name the step, the model and the inputs.
+     - No run, documents only.

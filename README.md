@@ -43,18 +43,18 @@ characteristics) gives min, typ and max of every row from the same run.
 | amp_pm_dm, amplification phase | ≥ 55° | 89.16 | ff | extracted | ota_stb |
 | amp_pm_cm, amplification phase | ≥ 45° | 68.08 | ff | extracted | ota_stb |
 | amp_pm_hold, least of both in hold | ≥ 45° | 68.43 | ff | extracted | ota_stb |
-| residue_settle, 1.6 V step to 0.78 mV, real clock generator | ≤ 100 ns | 65.42 | ss | extracted core | mdac_settle |
-| core_settle (signoff/mdac.toml) | ≤ 100 ns | 65.28 | ss | extracted | core settle bench |
-| placed_settle (signoff/core.toml) | ≤ 100 ns | 64.65 | ss | extracted | core settle bench |
+| residue_settle, 1.6 V step released from a force, to 0.78 mV, real clock generator | ≤ 100 ns | 65.42 | ss | extracted core | mdac_settle |
+| core_settle (signoff/mdac.toml), same step | ≤ 100 ns | 65.28 | ss | extracted | core settle bench |
+| placed_settle (signoff/core.toml), same step | ≤ 100 ns | 64.65 | ss | extracted | core settle bench |
 | bias_startup, worst of 1 us and 100 us ramps | ≤ 5 us | 0.2005 | ss | extracted | bias_startup |
 | comp_threshold, 16 mismatch samples at tt | ≤ 100 mV | 13.25 | sample 14 | schematic | comp_offset |
 | comp_threshold_corners (project row), 16 samples at ss, ff, ff_1v62 | ≤ 100 mV | 28.25 | ss, sample 16 | schematic | comp_offset |
-| dc_error, eight inputs, trim code 25 | ≤ 2 LSB | 1.00 | ff, -0.2 V | extracted core | adc_dc |
+| dc_error, the residue trace's eight inputs (-0.781 to 0.779 V), trim code 25 | ≤ 2 LSB | 1.00 | ff, -0.2 V | extracted core | adc_dc |
 | model_agreement, eight inputs | ≤ 1 LSB | 1 | several | model and extracted core | adc_dc |
-| dnl_trimmed, five samples | ≤ 0.5 LSB | 0.198 | ff_1v62, sample 2 | model | model |
-| dnl_untrimmed (stretch), five samples | ≤ 1 LSB | 0.8287 | ff, sample 5 | model | model |
+| dnl_trimmed, five samples, model without the corner drift of the residue gain that the residue trace shows | ≤ 0.5 LSB | 0.198 | ff_1v62, sample 2 | model | model |
+| dnl_untrimmed (stretch), five samples, model, same drift left out | ≤ 1 LSB | 0.8287 | ff, sample 5 | model | model |
 | sndr (stretch), five samples | ≥ 60 dB | 60.21 | ff_1v62, sample 4 | model | model |
-| dnl_trimmed_typical (project row), nominal | ≤ 0.5 LSB | 0.0049 | tt | model | model |
+| dnl_trimmed_typical (project row), nominal, model | ≤ 0.5 LSB | 0.0049 | tt | model | model |
 | logic_bench and logic_reset | 0 | 0 and 0 | no corners | RTL in Icarus | logic_sim |
 | logic_setup, logic_hold, logic_route | ≥ 0 ns, ≥ 0 ns, 0 | 44.64 ns, 0.28 ns, 0 | slow and fast Liberty | routed logic | logic_flow |
 | phase_gap (project row), least non-overlap | ≥ 2 ns | 2.097 | ff | schematic | clkgen_phases |
@@ -68,6 +68,13 @@ characteristics) gives min, typ and max of every row from the same run.
 | trim_monotonic (project row), least trim step | ≥ 0 % | 0.0264 | ff | extracted | trim_steps |
 | switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.65 | ss | extracted | switch_pole |
 | hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 5.559 | ss | extracted | switch_pole_hold |
+
+The settling rows start with the amplifier saturated against the force, so they do not cover a
+full-scale step driven through the sub-DAC from a settled output. The model's residue gain does not
+follow the corner drift that the residue trace shows with code 25 held (1.99749 at ff, 2.00147 at
+ss), so the converter's own DNL at ss and ff is larger than the model's. Near negative full scale
+the transfer error reaches +1.37 LSB at ff (residue trace of revision f5cce78), so inputs there read
+up to 1.62 LSB from the code's centre.
 
 The planted faults were caught in the same run: the bias start-up slip (bias_startup), the logic's
 chain restart (logic_bench), the array's centroid slip (dnl_trimmed_typical) and the missing tail
