@@ -69,12 +69,9 @@ characteristics) gives min, typ and max of every row from the same run.
 | switch_pole (project row), top-plate switch pole over crossover | ≥ 3 | 8.65 | ss | extracted | switch_pole |
 | hold_switch_pole (project row), C3 switch pole over hold crossover | ≥ 3 | 5.559 | ss | extracted | switch_pole_hold |
 
-The settling rows start with the amplifier saturated against the force, so they do not cover a
-full-scale step driven through the sub-DAC from a settled output. The model's residue gain does not
-follow the corner drift that the residue trace shows with code 25 held (1.99749 at ff, 2.00147 at
-ss), so the converter's own DNL at ss and ff is larger than the model's. Near negative full scale
-the transfer error reaches +1.37 LSB at ff (residue trace of revision f5cce78), so inputs there read
-up to 1.62 LSB from the code's centre.
+Near negative full scale the transfer error reaches +1.37 LSB at ff (residue trace of revision
+f5cce78), so inputs there read up to 1.62 LSB from the code's centre. The datasheet's Electrical
+characteristics give the conditions of the settling, DNL and dc_error rows after the tables.
 
 The planted faults were caught in the same run: the bias start-up slip (bias_startup), the logic's
 chain restart (logic_bench), the array's centroid slip (dnl_trimmed_typical) and the missing tail
